@@ -1,0 +1,34 @@
+* CHEP whole-loop fixture
+
+.include ../spice/stage.spice
+.include ../spice/chep.spice
+
+* supplies, bench bias kept off vdda
+vdd vdda 0 {vdd}
+vcore vddd 0 {vddd}
+vbias vbias 0 {vdd}
+ibias vbias ibias 10u
+vss vss 0 0
+
+* phases through 100 ohm
+vph1 ph1s 0 pulse(0 {vdd} 2n 1n 1n 56n 125n)
+rph1 ph1s ph1 100
+vph2 ph2s 0 pulse(0 {vdd} 64.5n 1n 1n 56n 125n)
+rph2 ph2s ph2 100
+
+* reset through 100 ohm, released at trel
+vrst rsts 0 pwl(0 {rstlevel} {trel} {rstlevel} {trel + 1n} 0)
+rrst rsts rst 100
+
+xchep vdda vddd vss ibias ph1 ph2 rst raw_a raw_b clk_core run chep
+
+* core capture, raw_a on the rising and raw_b on the falling edge of clk_core
+xclkn clk_corebar clk_core vddd vss sg13g2_inv_1
+xqa qa qan clk_core raw_a vddd vddd vss sg13g2_dfrbp_1
+xqb qb qbn clk_corebar raw_b vddd vddd vss sg13g2_dfrbp_1
+crun run vss 10f
+
+* saved nodes
+.save v(ph1) v(ph2) v(rst) v(xchep.rst_s) v(xchep.ahi) v(xchep.alo) v(xchep.bhi) v(xchep.blo)
+.save v(xchep.ap) v(xchep.am) v(xchep.bp) v(xchep.bm) v(xchep.vcm) v(xchep.dacp) v(xchep.dacm)
+.save v(xchep.thp) v(xchep.thm) v(qa) v(qb) v(run) v(xchep.runa) v(vdda) v(vddd) i(vdd)

@@ -1,0 +1,61 @@
+* CHEP stage map
+
+.include ../spice/stage.spice
+
+* supplies and bench bias
+vdd vdda 0 {vdd}
+vcore vddd 0 {vddd}
+rcore vddd 0 100k
+vbias vbias 0 {vdd}
+ibias vbias ibias 10u
+vss vss 0 0
+
+* bias, ladder and the stage under test with the next stage as its load
+xbias vss ibias iladder iota_a iota_b bias
+xladder vdda vss iladder dacp startp thp vcm thm startm dacm ladder
+xa vdda vss iota_a ph1 ph2 rst vdda vss vss vss inp inm ap am
++ dacp startp thp vcm thm startm dacm ahi alo rawa stage
+xb vdda vss iota_b ph2 ph1 rst vdda vss vss vss ap am bp bm
++ dacp startp thp vcm thm startm dacm bhi blo rawb stage
+cbp bp vss 60f
+cbm bm vss 60f
+
+* phases and reset through 100 ohm
+vph1 ph1s 0 pulse(0 {vdd} 2n 1n 1n 56n 125n)
+rph1 ph1s ph1 100
+vph2 ph2s 0 pulse(0 {vdd} 64.5n 1n 1n 56n 125n)
+rph2 ph2s ph2 100
+vrst rsts 0 pwl(0 {vdd} 123n {vdd} 124n 0)
+rrst rsts rst 100
+
+* input around the ladder's VCM through the source resistance of a driving stage
+ecm cm 0 vcm 0 1
+vx x 0 pwl(0 0
++ 215n 0 216n -0.45 340n -0.45 341n -0.40 465n -0.40 466n -0.35 590n -0.35 591n -0.30
++ 715n -0.30 716n -0.18 840n -0.18 841n -0.09 965n -0.09 966n 0 1090n 0 1091n 0.09
++ 1215n 0.09 1216n 0.18 1340n 0.18 1341n 0.30 1465n 0.30 1466n 0.35 1590n 0.35 1591n 0.40
++ 1715n 0.40 1716n 0.45)
+ep inps cm x 0 0.5
+em inms cm x 0 -0.5
+rip inps inp 500
+rim inms inm 500
+
+.save v(ph1) v(ph2) v(inp) v(inm) v(ap) v(am) v(ahi) v(alo) v(dacp) v(dacm) v(vdda)
+
+.control
+tran 0.5n 1950n
+let xin = v(inp) - v(inm)
+let xa = v(ap) - v(am)
+let vref = v(dacp) - v(dacm)
+let ph1 = v(ph1)
+let ph2 = v(ph2)
+let ahi = v(ahi)
+let alo = v(alo)
+let vdda = v(vdda)
+linearize ph1 ph2 xin xa ahi alo vref vdda
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata stage.txt ph1 ph2 xin xa ahi alo vref vdda
+.endc
+.end

@@ -1,0 +1,271 @@
+# Figures of the whole-loop transients
+
+source [file join [file dirname [info script]] waves.tcl]
+
+namespace eval loop {
+    variable period 125e-9
+    variable settle 15e-9
+    variable lead 1e-9
+}
+
+# Find the clock edges and the decisions of both stages
+proc loop::analyse {table} {
+    variable period
+    variable settle
+    waves::require $table {ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref qa qb run runa thp thm dacp dacm vdda vddd}
+    set end [lindex [dict get $table time] end]
+    set supply [waves::at $table vdda 0]
+    set half [expr {$supply / 2}]
+
+    # Find the release of the external reset, or the start of the run
+    set releases [waves::crossings $table rst $half fall]
+    set origin [expr {[waves::at $table rst 0] > $half ? ([llength $releases] ? [lindex $releases 0] : $end) : 0.0}]
+
+    # Find the start of the sequence
+    set starts {}
+    foreach time [waves::crossings $table rsts $half fall] {
+        if {$time > $origin} {
+            lappend starts $time
+        }
+    }
+    set sequence [expr {[llength $starts] ? [lindex $starts 0] : ""}]
+
+    # Read each decision after its latch settles
+    set decisions {}
+    foreach {stage clock high low} {a ph1 ahi alo b ph2 bhi blo} {
+        foreach edge [waves::crossings $table $clock $half fall] {
+            if {$edge + $period + $settle > $end} {
+                continue
+            }
+            lappend decisions [list $edge $stage [waves::decision $table $high $low [expr {$edge + $settle}] $half]]
+        }
+    }
+    set decisions [lsort -real -index 0 $decisions]
+    return [dict create table $table end $end half $half origin $origin sequence $sequence decisions $decisions]
+}
+
+# Count the periods until both stages have shown all three decisions after a time
+proc loop::all_three {run after} {
+    variable period
+    set seen [dict create a {} b {}]
+    foreach item [dict get $run decisions] {
+        lassign $item time stage value
+        if {$time <= $after} {
+            continue
+        }
+        if {$value ni [dict get $seen $stage]} {
+            dict lappend seen $stage $value
+        }
+        if {[llength [dict get $seen a]] == 3 && [llength [dict get $seen b]] == 3} {
+            return $time
+        }
+    }
+    return ""
+}
+
+# Return the start-up figures of one run
+proc loop::startup {run} {
+    variable period
+    variable lead
+    set table [dict get $run table]
+    set origin [dict get $run origin]
+    set sequence [dict get $run sequence]
+    set end [dict get $run end]
+    set half [dict get $run half]
+    set failed [expr {ceil($end / $period) + 1}]
+    set figures [dict create]
+
+    # Count periods from release until all decisions
+    if {$sequence eq ""} {
+        foreach name {periods free_run_periods} {
+            dict set figures $name $failed
+        }
+        dict set figures decisions 0
+        dict set figures peak_state 99
+        dict set figures cm_error_mv 999
+    } else {
+        set done [all_three $run $sequence]
+        dict set figures periods [expr {$done eq "" ? $failed : ($done - $origin) / $period}]
+        set closed [expr {$sequence + 3 * $period}]
+        set done [all_three $run $closed]
+        dict set figures free_run_periods [expr {$done eq "" ? $failed : ($done - $closed) / $period}]
+
+        # Count the distinct decisions of each stage in the closed loop
+        set seen [dict create a {} b {}]
+        foreach item [dict get $run decisions] {
+            lassign $item time stage value
+            if {$time > $closed && $value ni [dict get $seen $stage]} {
+                dict lappend seen $stage $value
+            }
+        }
+        dict set figures decisions [expr {min([llength [dict get $seen a]], [llength [dict get $seen b]])}]
+
+        # Take the largest state at the end of each amplify phase
+        set peak 0.0
+        foreach {clock state} {ph2 xa ph1 xb} {
+            foreach edge [waves::crossings $table $clock $half fall] {
+                if {$edge > $sequence + $period} {
+                    set scale [expr {[waves::at $table vref $edge] / 2}]
+                    set peak [expr {max($peak, abs([waves::at $table $state [expr {$edge - $lead}]]) / $scale)}]
+                }
+            }
+        }
+        dict set figures peak_state $peak
+
+        # Take the output common-mode error one period after release
+        set error 0.0
+        foreach {clock mode} {ph2 cma ph1 cmb} {
+            foreach edge [waves::crossings $table $clock $half fall] {
+                if {$edge > $sequence + 0.5 * $period} {
+                    set error [expr {max($error, abs([waves::at $table $mode [expr {$edge - $lead}]]))}]
+                    break
+                }
+            }
+        }
+        dict set figures cm_error_mv [expr {1e3 * $error}]
+    }
+
+    # Count guard events after the start
+    set events 0
+    if {$sequence ne ""} {
+        foreach time [waves::crossings $table rsts $half rise] {
+            if {$time > $sequence} {
+                incr events
+            }
+        }
+    }
+    dict set figures guard_events $events
+    dict set figures bit_errors [bit_errors $run]
+    return $figures
+}
+
+# Compare the core bits and run flag with the analog decisions and reset state
+proc loop::bit_errors {run} {
+    variable period
+    set table [dict get $run table]
+    set end [dict get $run end]
+    set half [dict get $run half]
+    set core [expr {[waves::at $table vddd 0] / 2}]
+    set errors 0
+    foreach item [dict get $run decisions] {
+        lassign $item time stage value
+        set read [expr {$time + $period - 5e-9}]
+        if {$time < $period || $read > $end} {
+            continue
+        }
+        set bit [expr {[waves::at $table q$stage $read] > $core}]
+        if {$bit != ($value != 0)} {
+            incr errors
+        }
+    }
+    foreach edge [waves::crossings $table ph1 $half rise] {
+        set read [expr {$edge + 30e-9}]
+        if {$edge < $period || $read > $end} {
+            continue
+        }
+        set flag [expr {[waves::at $table run $read] > $core}]
+        set analog [expr {[waves::at $table runa $read] > $half}]
+        set reset [expr {[waves::at $table rst $read] > $half}]
+        if {$flag != $analog || ($reset && $flag)} {
+            incr errors
+        }
+    }
+    return $errors
+}
+
+# Return the fraction of ones among the core bits of a number of periods after release
+proc loop::raw_ones {run periods} {
+    variable period
+    set table [dict get $run table]
+    set origin [dict get $run origin]
+    set core [expr {[waves::at $table vddd 0] / 2}]
+    set ones 0
+    set bits 0
+    foreach item [dict get $run decisions] {
+        lassign $item time stage value
+        set read [expr {$time + $period - 5e-9}]
+        if {$time <= $origin || $time > $origin + $periods * $period || $read > [dict get $run end]} {
+            continue
+        }
+        incr bits
+        incr ones [expr {[waves::at $table q$stage $read] > $core}]
+    }
+    if {$bits == 0} {
+        error "loop: no raw bit was captured"
+    }
+    return [list [expr {double($ones) / $bits}] $bits]
+}
+
+# Return the worst ladder-tap deviations at the latch instants, in mV
+proc loop::tap_deviation {run} {
+    set table [dict get $run table]
+    set half [dict get $run half]
+    set origin [dict get $run origin]
+    set worst [dict create latch 0.0 dac 0.0]
+    foreach clock {ph1 ph2} {
+        foreach edge [waves::crossings $table $clock $half fall] {
+            if {$edge <= $origin} {
+                continue
+            }
+            foreach {kind taps} {latch {thp thm} dac {dacp dacm}} {
+                foreach tap $taps {
+                    set deviation [expr {1e3 * abs([waves::at $table $tap $edge] - [waves::at $table $tap 0])}]
+                    dict set worst $kind [expr {max([dict get $worst $kind], $deviation)}]
+                }
+            }
+        }
+    }
+    return $worst
+}
+
+# Print the figures of the loop or start-up bench
+proc loop::main {mode files} {
+    if {![llength $files]} {
+        error "usage: tclsh scripts/loop_figures.tcl loop|startup FILE ..."
+    }
+    switch -- $mode {
+        loop {
+            set run [analyse [waves::read [lindex $files 0]]]
+            lassign [raw_ones $run 200] ones bits
+            waves::figure raw_ones $ones
+            waves::figure raw_bits $bits
+            dict for {kind value} [tap_deviation $run] {
+                waves::figure tap_dev_${kind}_mv $value
+            }
+            dict for {name value} [startup $run] {
+                waves::figure $name $value
+            }
+        }
+        startup {
+            set worst [dict create periods 0 free_run_periods 0 decisions 3 peak_state 0 bit_errors 0 guard_events 0 cm_error_mv 0]
+            foreach path $files {
+                set run [analyse [waves::read $path]]
+                set case [file rootname [file tail $path]]
+                set figures [startup $run]
+                dict for {name value} $figures {
+                    waves::figure ${name}_$case $value
+                }
+                foreach name {periods free_run_periods peak_state cm_error_mv} {
+                    dict set worst $name [expr {max([dict get $worst $name], [dict get $figures $name])}]
+                }
+                dict set worst decisions [expr {min([dict get $worst decisions], [dict get $figures decisions])}]
+                foreach name {bit_errors guard_events} {
+                    dict incr worst $name [dict get $figures $name]
+                }
+            }
+            dict for {name value} $worst {
+                waves::figure $name $value
+            }
+        }
+        default {
+            error "loop: mode must be loop or startup"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {loop::main [lindex $argv 0] [lrange $argv 1 end]} message]} {
+        puts stderr "loop_figures: $message"
+        exit 1
+    }
+}

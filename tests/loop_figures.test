@@ -1,0 +1,97 @@
+# Loop and start-up figures
+
+package require tcltest 2
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts loop_figures.tcl]
+source [file join $here synthetic.tcl]
+
+# Designed sequence A+ B0 A- B+ A0 B-, then a closed loop
+set sequence [dict create -release 100e-9 -start 122e-9 -periods 12 \
+    -adecisions {0 1 -1 0 1 0 -1 1 0 0 1} -bdecisions {0 0 1 -1 0 1 -1 0 1 0 0}]
+
+test periods-1 {periods run from release to the last of the six decisions} -body {
+    set run [loop::analyse [synthetic::loop {*}$sequence]]
+    format %.3f [dict get [loop::startup $run] periods]
+} -result [format %.3f [expr {(497e-9 - 100e-9) / 125e-9}]]
+
+test periods-2 {a stage that never decides -1 fails the count} -body {
+    set options [dict replace $sequence -bdecisions {0 0 1 1 0 1 0 0 1 0 0}]
+    set run [loop::analyse [synthetic::loop {*}$options]]
+    expr {[dict get [loop::startup $run] periods] > 12}
+} -result 1
+
+test periods-3 {no stage release at all fails every count} -body {
+    set options [dict replace $sequence -start 1]
+    set figures [loop::startup [loop::analyse [synthetic::loop {*}$options]]]
+    list [expr {[dict get $figures periods] > 12}] [dict get $figures decisions]
+} -result {1 0}
+
+test decisions-1 {closed-loop decisions take the poorer stage, in either order} -body {
+    set one [dict replace $sequence -adecisions {0 1 -1 0 1 1 -1 1 0 1 1} -bdecisions {0 0 1 -1 0 1 1 0 1 0 0}]
+    set two [dict replace $sequence -adecisions {0 1 -1 0 1 0 1 1 0 1 0} -bdecisions {0 0 1 -1 1 1 -1 1 1 -1 0}]
+    list [dict get [loop::startup [loop::analyse [synthetic::loop {*}$one]]] decisions] \
+        [dict get [loop::startup [loop::analyse [synthetic::loop {*}$two]]] decisions]
+} -result {2 2}
+
+test peak-1 {peak state is in units of Vref/2} -body {
+    set options [dict replace $sequence -states {0 0 0.2 -0.45 0.3 0.1 0 0 0 0 0}]
+    set wide [loop::startup [loop::analyse [synthetic::loop {*}$options]]]
+    set narrow [loop::startup [loop::analyse [synthetic::loop {*}$options -vref 0.5]]]
+    list [format %.3f [dict get $wide peak_state]] [format %.3f [dict get $narrow peak_state]]
+} -result {0.900 1.800}
+
+test bits-1 {captured core bits agree with the decisions} -body {
+    dict get [loop::startup [loop::analyse [synthetic::loop {*}$sequence]]] bit_errors
+} -result 0
+
+test bits-2 {one flipped core bit of each stage is counted} -body {
+    set a [loop::startup [loop::analyse [synthetic::loop {*}$sequence -flip {a5}]]]
+    set b [loop::startup [loop::analyse [synthetic::loop {*}$sequence -flip {b3 b6}]]]
+    list [dict get $a bit_errors] [dict get $b bit_errors]
+} -result {1 2}
+
+test bits-3 {a run flag high during reset is an error} -body {
+    set figures [loop::startup [loop::analyse [synthetic::loop {*}$sequence -runfrom 0 -release 400e-9]]]
+    expr {[dict get $figures bit_errors] > 0}
+} -result 1
+
+test guard-1 {a stage reset after the start counts as a guard event} -body {
+    set figures [loop::startup [loop::analyse [synthetic::loop {*}$sequence -guard {700e-9 800e-9}]]]
+    dict get $figures guard_events
+} -result 1
+
+test ones-1 {raw ones count the captured bits} -body {
+    lassign [loop::raw_ones [loop::analyse [synthetic::loop {*}$sequence]] 10] ones bits
+    list [format %.4f $ones] $bits
+} -result [list [format %.4f [expr {11.0 / 20}]] 20]
+
+test worst-1 {start-up mode keeps the worst of every case, in either order} -body {
+    set slow [dict replace $sequence -bdecisions {0 0 1 0 0 1 -1 0 1 0 0}]
+    synthetic::write [synthetic::loop {*}$sequence] [file join [temporaryDirectory] fast.txt]
+    synthetic::write [synthetic::loop {*}$slow] [file join [temporaryDirectory] slow.txt]
+    set result {}
+    foreach order {{fast slow} {slow fast}} {
+        set files [lmap name $order {file join [temporaryDirectory] $name.txt}]
+        set text [exec tclsh [file join $here .. scripts loop_figures.tcl] startup {*}$files]
+        regexp -line {^periods = (\S+)$} $text -> periods
+        lappend result [format %.3f $periods]
+    }
+    set result
+} -result [list [format %.3f [expr {(872e-9 - 100e-9) / 125e-9}]] [format %.3f [expr {(872e-9 - 100e-9) / 125e-9}]]]
+
+test input-1 {a missing file fails} -body {
+    exec tclsh [file join $here .. scripts loop_figures.tcl] loop [file join [temporaryDirectory] none.txt]
+} -returnCodes error -match glob -result {*no file*}
+
+test input-2 {a garbled line fails} -body {
+    exec tclsh [file join $here .. scripts loop_figures.tcl] loop [file join $here cases garbled_loop.txt]
+} -returnCodes error -match glob -result {*no number*}
+
+test input-3 {a truncated line fails} -body {
+    exec tclsh [file join $here .. scripts loop_figures.tcl] loop [file join $here cases truncated_loop.txt]
+} -returnCodes error -match glob -result {*fields*}
+
+removeFile fast.txt
+removeFile slow.txt
+cleanupTests
