@@ -3,10 +3,10 @@
 .include ../spice/stage.spice
 
 * supplies and bench bias
-vdd vdda 0 {vdd}
-vcore vddd 0 {vddd}
+vdd vdda 0 pwl(0 0 20n {vdd})
+vcore vddd 0 pwl(0 0 20n {vddd})
 rcore vddd 0 100k
-vbias vbias 0 {vdd}
+vbias vbias 0 pwl(0 0 20n {vdd})
 ibias vbias ibias 10u
 vss vss 0 0
 
@@ -25,16 +25,16 @@ vph1 ph1s 0 pulse(0 {vdd} 2n 1n 1n 56n 125n)
 rph1 ph1s ph1 100
 vph2 ph2s 0 pulse(0 {vdd} 64.5n 1n 1n 56n 125n)
 rph2 ph2s ph2 100
-vrst rsts 0 pwl(0 {vdd} 123n {vdd} 124n 0)
+vrst rsts 0 pwl(0 0 20n {vdd} 373n {vdd} 374n 0)
 rrst rsts rst 100
 
 * input around the ladder's VCM through the source resistance of a driving stage
 ecm cm 0 vcm 0 1
 vx x 0 pwl(0 0
-+ 215n 0 216n -0.45 340n -0.45 341n -0.40 465n -0.40 466n -0.35 590n -0.35 591n -0.30
-+ 715n -0.30 716n -0.18 840n -0.18 841n -0.09 965n -0.09 966n 0 1090n 0 1091n 0.09
-+ 1215n 0.09 1216n 0.18 1340n 0.18 1341n 0.30 1465n 0.30 1466n 0.35 1590n 0.35 1591n 0.40
-+ 1715n 0.40 1716n 0.45)
++ 465n 0 466n -0.45 590n -0.45 591n -0.40 715n -0.40 716n -0.35 840n -0.35 841n -0.30
++ 965n -0.30 966n -0.18 1090n -0.18 1091n -0.09 1215n -0.09 1216n 0 1340n 0 1341n 0.09
++ 1465n 0.09 1466n 0.18 1590n 0.18 1591n 0.30 1715n 0.30 1716n 0.35 1840n 0.35 1841n 0.40
++ 1965n 0.40 1966n 0.45)
 ep inps cm x 0 0.5
 em inms cm x 0 -0.5
 rip inps inp 500
@@ -43,7 +43,7 @@ rim inms inm 500
 .save v(ph1) v(ph2) v(inp) v(inm) v(ap) v(am) v(ahi) v(alo) v(dacp) v(dacm) v(vdda)
 
 .control
-tran 0.5n 1950n
+tran 0.5n 2200n uic
 let xin = v(inp) - v(inm)
 let xa = v(ap) - v(am)
 let vref = v(dacp) - v(dacm)

@@ -10,6 +10,11 @@
 .param icam={case == 3 || case == 4 ? vdd : case == 2 ? 0 : case == 5 ? vcm0 - 0.75 : vcm0}
 .ic v(xchep.ap)={icap} v(xchep.am)={icam} v(xchep.bp)={icap} v(xchep.bm)={icam}
 
+* a free-running sequencer for the start beyond the range, where rst is never asserted
+.param icrun={case == 5 ? vdd : 0}
+.ic v(xchep.xseq.q0)={icrun} v(xchep.xseq.q1)={icrun} v(xchep.xseq.q2)={icrun} v(xchep.xseq.q3)={icrun}
+.ic v(xchep.xseq.qb1)={icrun} v(xchep.xseq.qb2)={icrun} v(xchep.runa)={icrun}
+
 .control
 compose stops values 8.8u 3.9u 3.9u 3.9u 3.8u
 set index = 0
@@ -20,7 +25,7 @@ foreach name short rail_p rail_n rail_cm beyond
   reset
   setplot const
   let stop = stops[$index - 1]
-  tran 1n $&stop
+  tran 1n $&stop uic
   let ph1 = v(ph1)
   let ph2 = v(ph2)
   let rst = v(rst)

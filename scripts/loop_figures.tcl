@@ -14,7 +14,7 @@ proc loop::analyse {table} {
     variable settle
     waves::require $table {ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref qa qb run runa thp thm dacp dacm vdda vddd}
     set end [lindex [dict get $table time] end]
-    set supply [waves::at $table vdda 0]
+    set supply [lindex [waves::column $table vdda] end]
     set half [expr {$supply / 2}]
 
     # Find the release of the external reset, or the start of the run
@@ -145,7 +145,7 @@ proc loop::bit_errors {run} {
     set table [dict get $run table]
     set end [dict get $run end]
     set half [dict get $run half]
-    set core [expr {[waves::at $table vddd 0] / 2}]
+    set core [expr {[lindex [waves::column $table vddd] end] / 2}]
     set errors 0
     foreach item [dict get $run decisions] {
         lassign $item time stage value
@@ -178,7 +178,7 @@ proc loop::raw_ones {run periods} {
     variable period
     set table [dict get $run table]
     set origin [dict get $run origin]
-    set core [expr {[waves::at $table vddd 0] / 2}]
+    set core [expr {[lindex [waves::column $table vddd] end] / 2}]
     set ones 0
     set bits 0
     foreach item [dict get $run decisions] {

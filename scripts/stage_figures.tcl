@@ -6,7 +6,7 @@ namespace eval stage {
     variable period 125e-9
     variable settle 15e-9
     variable lead 1e-9
-    variable warmup 2
+    variable warmup 4
 }
 
 # Fit a straight line by least squares, returning slope and intercept
@@ -44,7 +44,7 @@ proc stage::cloud {table} {
     variable settle
     variable lead
     variable warmup
-    set half [expr {[waves::at $table vdda 0] / 2}]
+    set half [expr {[lindex [waves::column $table vdda] end] / 2}]
     set end [lindex [dict get $table time] end]
     set amplify [waves::crossings $table ph2 $half fall]
     set points {}

@@ -8,8 +8,8 @@ xlogic vdda vss phs pha rst hi lo seln selp selz selm ts tsb bs bsb fa fab dp dp
 + mn mnb mp mpb mz mzb mm mmb ro rob clk raw stage_logic
 
 * input select, normal path wide because it sits in the sampling path
-xmnp inp xp mn mnb vdda vss tgate wn=4u wp=8u
-xmnn inm xn mn mnb vdda vss tgate wn=4u wp=8u
+xmnp inp xp mn mnb vdda vss tgate wn=12u wp=24u
+xmnn inm xn mn mnb vdda vss tgate wn=12u wp=24u
 xmpp startp xp mp mpb vdda vss tgate wn=1u wp=2u
 xmpn startm xn mp mpb vdda vss tgate wn=1u wp=2u
 xmzp vcm xp mz mzb vdda vss tgate wn=1u wp=2u
@@ -21,20 +21,21 @@ xmmn startp xn mm mmb vdda vss tgate wn=1u wp=2u
 xhi vdda vss xp xn thp thm clk hi comparator
 xlo vdda vss xn xp thp thm clk lo comparator
 
-* bottom-plate sampling
-xbsp xp csp bs bsb vdda vss tgate wn=4u wp=8u
-xbfp xp cfp bs bsb vdda vss tgate wn=4u wp=8u
-xbsn xn csn bs bsb vdda vss tgate wn=4u wp=8u
-xbfn xn cfn bs bsb vdda vss tgate wn=4u wp=8u
+* bottom-plate sampling, wide so that the sampling tail settles within the phase at ss_2v7_125
+xbsp xp csp bs bsb vdda vss tgate wn=12u wp=24u
+xbfp xp cfp bs bsb vdda vss tgate wn=12u wp=24u
+xbsn xn csn bs bsb vdda vss tgate wn=12u wp=24u
+xbfn xn cfn bs bsb vdda vss tgate wn=12u wp=24u
 
 * summing nodes to vcm and output short, on the advanced phase
-xtsp sump vcm ts tsb vdda vss tgate wn=2u wp=4u
-xtsn sumn vcm ts tsb vdda vss tgate wn=2u wp=4u
+* The summing-node switches sit in series with the next stage's 0.96 pF while it samples, so they are wide
+xtsp sump vcm ts tsb vdda vss tgate wn=8u wp=16u
+xtsn sumn vcm ts tsb vdda vss tgate wn=8u wp=16u
 xtso outp outm ts tsb vdda vss tgate wn=2u wp=4u
 
 * feedback capacitor to the output
-xfap cfp outp fa fab vdda vss tgate wn=4u wp=8u
-xfan cfn outm fa fab vdda vss tgate wn=4u wp=8u
+xfap cfp outp fa fab vdda vss tgate wn=8u wp=16u
+xfan cfn outm fa fab vdda vss tgate wn=8u wp=16u
 
 * DAC, n side takes the opposite tap
 xdpp dacp csp dp dpb vdda vss tgate wn=4u wp=8u
@@ -45,7 +46,7 @@ xdzn vcm csn dz dzb vdda vss tgate wn=4u wp=8u
 xdmn dacp csn dm dmb vdda vss tgate wn=4u wp=8u
 
 * amplifier
-xota vdda vss ibias sump sumn outp outm vcm ts tsb fa fab ro rob ota
+xota vdda vss ibias sump sumn outp outm vcm ts tsb fa fab ro rob outp outm ota
 
 * Cs, 19 units a side, each its own instance for its own mismatch draw
 xcsp1 sump csp cap_cmim w=4u l=4u m=1
