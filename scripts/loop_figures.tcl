@@ -14,7 +14,7 @@ proc loop::analyse {table} {
     variable settle
     waves::require $table {ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref qa qb run runa thp thm dacp dacm vdda vddd}
     set end [lindex [dict get $table time] end]
-    set supply [lindex [waves::column $table vdda] end]
+    set supply [waves::supply $table vdda]
     set half [expr {$supply / 2}]
 
     # Find the release of the external reset, or the start of the run
@@ -135,6 +135,12 @@ proc loop::startup {run} {
         }
     }
     dict set figures guard_events $events
+
+    # Time the guard when the run starts beyond the range with rst never asserted
+    if {$origin == 0} {
+        set rises [waves::crossings $table rsts $half rise]
+        dict set figures guard_periods [expr {[llength $rises] ? [lindex $rises 0] / $period : $failed}]
+    }
     dict set figures bit_errors [bit_errors $run]
     return $figures
 }
@@ -145,7 +151,7 @@ proc loop::bit_errors {run} {
     set table [dict get $run table]
     set end [dict get $run end]
     set half [dict get $run half]
-    set core [expr {[lindex [waves::column $table vddd] end] / 2}]
+    set core [expr {[waves::supply $table vddd] / 2}]
     set errors 0
     foreach item [dict get $run decisions] {
         lassign $item time stage value
@@ -178,7 +184,7 @@ proc loop::raw_ones {run periods} {
     variable period
     set table [dict get $run table]
     set origin [dict get $run origin]
-    set core [expr {[lindex [waves::column $table vddd] end] / 2}]
+    set core [expr {[waves::supply $table vddd] / 2}]
     set ones 0
     set bits 0
     foreach item [dict get $run decisions] {

@@ -44,7 +44,7 @@ proc stage::cloud {table} {
     variable settle
     variable lead
     variable warmup
-    set half [expr {[lindex [waves::column $table vdda] end] / 2}]
+    set half [expr {[waves::supply $table vdda] / 2}]
     set end [lindex [dict get $table time] end]
     set amplify [waves::crossings $table ph2 $half fall]
     set points {}

@@ -126,3 +126,16 @@ proc waves::require {table names} {
     }
     return $table
 }
+
+# Return the supply level, failing when it sags after power-up as a run cut short leaves it
+proc waves::supply {table name {settle 100e-9}} {
+    set times [dict get $table time]
+    set values [column $table $name]
+    set level [tcl::mathfunc::max {*}$values]
+    foreach time $times value $values {
+        if {$time > $settle && $value < 0.9 * $level} {
+            error "waves: $name sags to $value at $time, so the run was cut short"
+        }
+    }
+    return $level
+}

@@ -61,6 +61,12 @@ test guard-1 {a stage reset after the start counts as a guard event} -body {
     dict get $figures guard_events
 } -result 1
 
+test guard-2 {a run never reset times its first guard event} -body {
+    set options [dict replace $sequence -release 0 -start 0 -guard {150e-9 300e-9}]
+    set figures [loop::startup [loop::analyse [synthetic::loop {*}$options]]]
+    list [format %.2f [dict get $figures guard_periods]] [dict exists [loop::startup [loop::analyse [synthetic::loop {*}$sequence]]] guard_periods]
+} -result {1.20 0}
+
 test ones-1 {raw ones count the captured bits} -body {
     lassign [loop::raw_ones [loop::analyse [synthetic::loop {*}$sequence]] 10] ones bits
     list [format %.4f $ones] $bits
@@ -79,6 +85,19 @@ test worst-1 {start-up mode keeps the worst of every case, in either order} -bod
     }
     set result
 } -result [list [format %.3f [expr {(872e-9 - 100e-9) / 125e-9}]] [format %.3f [expr {(872e-9 - 100e-9) / 125e-9}]]]
+
+test input-4 {a run cut short, whose supply drops to zero, fails} -body {
+    set table [synthetic::loop {*}$sequence]
+    set column [dict get $table vdda]
+    set cut [expr {[llength $column] / 2}]
+    foreach name [dict keys $table] {
+        if {$name ne "time"} {
+            set values [dict get $table $name]
+            dict set table $name [concat [lrange $values 0 $cut-1] [lrepeat [expr {[llength $values] - $cut}] 0.0]]
+        }
+    }
+    loop::analyse $table
+} -returnCodes error -match glob -result {*cut short*}
 
 test input-1 {a missing file fails} -body {
     exec tclsh [file join $here .. scripts loop_figures.tcl] loop [file join [temporaryDirectory] none.txt]

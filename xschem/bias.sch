@@ -26,6 +26,13 @@ C {lab_pin.sym} 300 0 0 0 {name=l29 lab=ibias}
 C {lab_pin.sym} 340 30 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 340 0 0 1 {name=l31 lab=vss}
 T {1:1 copies of M1, 10 uA each to the ladder and the two OTAs} 0 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -400 170 0 0 {name=l40 lab=ibias}
+C {lab_pin.sym} -400 230 0 0 {name=l41 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 170 0 0 {name=l42 lab=ibias}
+C {lab_pin.sym} -300 230 0 0 {name=l43 lab=vss}
+T {0.3 pF on the mirror gates: the switching OTAs kick them through the drain overlap of M6 and M7} -480 260 0 0 0.25 0.25 {}
 C {iopin.sym} -500 100 0 0 {name=p1 lab=vss}
 C {iopin.sym} -500 120 0 0 {name=p2 lab=ibias}
 C {iopin.sym} -500 140 0 0 {name=p3 lab=iladder}

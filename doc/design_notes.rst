@@ -1,0 +1,46 @@
+Design notes
+============
+
+Each note records a failure met while the design was brought up, with its cause and the fix that is now in the tree. Figures name the bench that showed them.
+
+OTA
+---
+
+Output common mode 42 mV low in real switching
+   The CMFB refresh sampled vcm and the sink bias at the phase edges, where every switch kicks them (vcm is a ladder tap of about 8 kOhm). The refresh levels now pass through 28 kOhm rppd and 0.49 pF cap_cmim filters inside the OTA, with smaller switches and larger flying capacitors. The loopgain bench shows 1 to 6 mV between the operating point and the end of the amplify phase.
+
+Hold path on the CMFB node too weak at 125 C
+   Switch junction leakage of 15 to 20 pA moved the loopgain bench's operating point by up to 20 mV through a 1 GOhm hold. The bench holds that node through 20 MOhm, which is under a twentieth of the flying capacitors' conductance at 8 MHz.
+
+Output common mode spread of 40 mV sigma over mismatch
+   The fold sources were fed from a small unit and only a quarter of each sink was under CMFB. Mirroring the ibias diode directly and putting the whole sink under CMFB brought the spread to 5.9 mV sigma over 20 seeds at tt.
+
+Reset pushed current into vcm
+   The imbalance current of the core flowed through the reset switches into vcm and left about 50 mV of common-mode error after release. Reset now parks the core at vdda, away from the outputs.
+
+Operating point singular on the first Newton step
+   The rppd ladder gives a singular matrix from an all-zero start. The loopgain bench gives the ladder taps starting values with .nodeset.
+
+Logic
+-----
+
+bs to fa gap down to 4.4 ns at ss_2v7_125
+   The bs path has more gates than the fa path. The delay chains are skewed (2.6 um on the slow edges), which restores 5.5 to 5.8 ns at every corner.
+
+Reset inside the amplify phase
+   With a 1.4 ns delay chain, bs turned on 0.3 ns after fa and the DAC switch turned off. bs is now taken from the delayed ts with a longer chain, which gives 0.9 ns at worst.
+
+Input mux break-before-make of 0.09 ns at ff_3v6_m40
+   The turn-on edge of the mux buffers was too fast once the real switch loads were attached. The weak nmos that slows it is now 6 um long, which gives 0.81 ns.
+
+DAC hand-over margin of 0.073 ns at ff_3v6_m40
+   The NAND3 pull-down was too strong against the interlock. Reducing its nmos from 3.6 um to 1.8 um gives 0.128 ns.
+
+Stage and loop
+--------------
+
+No operating point for a stage with its logic
+   ngspice failed gmin and source stepping and then its transient fallback on the stage bench, because the latches and the switched-capacitor nodes have no unique DC state. The stage, startup and loop benches start from a power-up with uic, as the circuit does on silicon, and set the states they need with .ic.
+
+Sampling tail at ss_2v7_125
+   With 4u/8u bottom-plate switches and 2u/4u summing-node switches the next stage's sampling network left a tail of about 11 ns, and the OTA's output missed 0.1% within 47 ns (0.28% in the loopgain bench with the stage's switches). The bottom-plate and input-select switches are now 12u/24u and the summing-node switches 8u/16u.

@@ -1,0 +1,72 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. A second reading of the plan and the specification followed, and its cases are listed after the first table. Each case names the test or run that covers it and its status in the current tree.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - Start-up left to the chaotic orbit. A 12.5 mV kick at slope 1.945 gives stage A its first -1 after 24.5 periods, and about 2.5% of slopes from 1.90 to 1.97 need more than 20.
+     - high
+     - A designed start sequence. For three periods after release each stage samples ladder taps (A +0.5 V, B 0, A -0.5 V, B +0.5 V, A 0, B -0.5 V), then the loop closes on the -0.025 V residue.
+     - Startup bench at every corner, with the free-run periods after loop closure as a supporting figure. The tcltest sweep of the sequence on the model waits for the model (pending).
+   * - R2
+     - Reset shorts the differential state only, so the CMFB capacitors keep a rail charge and the output common mode is wrong for 10 to 18 periods.
+     - high
+     - rst ties both OTA outputs to VCM and refreshes the CMFB capacitors to their references.
+     - Startup bench, rail cases with a one-period rst, prints cm_error_mv one period after release (aim under 10 mV).
+   * - R3
+     - No tap pair gives a +-0.25 V reference at the signal's common mode, so the trip point moves to about 0.34 V and the range guard fires in normal operation.
+     - medium
+     - Eight Vref/8 segments. Each reference pair sits on VCM +-Vref/8.
+     - Comparator bench prints trip_hi_v and trip_lo_v at every corner. Startup bench prints peak_state and guard_events.
+   * - R4
+     - With 1e6 raw bits only 2.5e5 leave the XOR-4, and the window is two standard deviations.
+     - medium
+     - 4e6 raw bits, so that 1e6 bits leave the XOR-4.
+     - Model bench and its tcltest case, pending with the model.
+   * - R5
+     - The ladder cannot supply the DAC charge. The outer-branch slope falls to 1.87 to 1.90 at ss_2v7_125, and the thresholds of the other stage move with the last decision.
+     - high
+     - Ladder current 150 uA, DAC taps at 12 kOhm or less, threshold taps within 0.5 mV at every decision.
+     - Stage bench with the real ladder and a loaded next stage prints slope_lo and slope_hi. Loop bench prints tap_dev_latch_mv and tap_dev_dac_mv.
+   * - R6
+     - chep_post could not see the analog reset or the range guard.
+     - high
+     - A fourth level shifter carries run, low in reset, sequence and guard.
+     - Startup and loop benches count a core run flag that differs from the analog one, or is high during rst, in bit_errors. The Icarus cases wait for chep_post (pending).
+   * - R7
+     - The model's rms error taken with the circuit's own decision hides breakpoint error.
+     - medium
+     - The model decides by itself with its noise off, breakpoints by bisection, check points 2 mV either side.
+     - Pending with the model.
+   * - R8
+     - The comparator offset budget was read as a pair coefficient.
+     - high
+     - Input devices sized for 6 mV from 2 sigma_VT / sqrt(WL).
+     - Comparator bench over 50 mismatch samples.
+   * - R9
+     - CI time did not close.
+     - high
+     - The 200-period loop runs at the typical corner only. The every-corner rows come from the startup bench.
+     - CPU times of every bench and of the whole sign-off are recorded in the verification notes.
+   * - R10
+     - The loopgain bench has no DC operating point, and a bisection measure listed in may_fail can take the wrong branch.
+     - high
+     - Bias from the sampling phase held by bench-only 1 GOhm paths, a transient operating point fails the bench, and each bisection step decides from a measure that cannot fail.
+     - Loopgain bench prints the operating-point and transient common modes. Comparator bench decides each step from a measure at a fixed time.
+   * - R11
+     - No bench drives the loop past the range, so a range guard with a wiring slip passes.
+     - medium
+     - A fourth start at 1.5 Vref with rst never asserted.
+     - Startup bench case beyond. The planted guard fault is pending.

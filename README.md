@@ -1,0 +1,94 @@
+# CHEP entropy source
+
+CHEP is the entropy source IP of a microcontroller family on IHP SG13G2. Two fully differential switched-capacitor 1.5-bit stages are closed into a loop, so that the pair iterates a piecewise-affine chaotic map of slope 1.95 twice per clock period. Each stage compares its input with plus and minus Vref/4, subtracts the matching reference and hands the residue to the other stage:
+
+    x(k+1) = 1.95 x(k) - 0.95 d(k) Vref,   d(k) = +1 above Vref/4, -1 below -Vref/4, else 0
+
+A raw bit is 1 when either comparator of the deciding stage trips. At 8 MHz the loop gives 16 Mbit/s raw. The analog part runs on sg13_hv devices from 2.7 to 3.6 V over -40 to 125 C, and four level shifters hand the raw bits, the clock and a run flag to 1.2 V core logic.
+
+## Block diagram
+
+```
+             ibias                     ph1   ph2   rst
+               |                        |     |     |
+           +--------+   +-----------+   |     |     |
+           |  bias  |-->|  ladder   |   |     |     |
+           +--------+   | rppd 8 x  |   |     |     |
+               |  |     | Vref/8    |   |     |     |
+               |  |     +-----------+   |     |     |
+               |  |       taps |        v     v     v
+               |  |            |     +------------------+
+               |  |            +---->|    sequencer     |--- run ----> level shifter --> run
+               |  |            |     | reset, start,    |
+               |  |            |     | range guard      |
+               |  |            |     +------------------+
+               |  |            |        | selects, rst_s
+               v  |            v        v
+           +----------+  x_A  +----------+
+      +--->| stage A  |------>| stage B  |---+
+      |    | ota, 2 x |       | ota, 2 x |   |
+      |    | strongarm|       | strongarm|   |
+      |    +----------+       +----------+   |
+      |        | raw_a            | raw_b    |
+      +--------|------------------|---- x_B -+
+               v                  v
+         level shifter      level shifter      level shifter (ph1)
+               |                  |                  |
+             raw_a              raw_b             clk_core        1.2 V core
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors, estimated wire loads, no layout yet). The run column names the command that made it.
+
+RESULTS_TABLE
+
+Rows that are not met at every corner, and every part that is not built yet, stand in [signoff/pending](signoff/pending) with their reason.
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), ngspice 45, xschem, Tcl 8.6 with tcltest, GNU make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two commands do all the set-up and checking on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make loop` | netlists every cell from its xschem schematic and runs the whole loop on transistors for 200 clock periods from reset at the typical corner (`make loop CORNER=ff_3v6_m40` for another corner of the lock) |
+| `make test` | runs the tcltest suites of the measurement scripts |
+
+Other targets:
+
+| command | what it does |
+|---|---|
+| `make stage CORNER=NAME` | one stage with the real ladder and a loaded next stage, slope and offset of each branch |
+| `make comparator`, `make loopgain`, `make startup` | the other benches of the sign-off, one corner |
+| `make signoff` | the whole sign-off, every bench at every corner and mismatch sample (about an hour on 8 cores) |
+| `make layout`, `make pex`, `make stream`, `make datasheet` | not built yet, they stop with an error |
+
+## Ports of chep
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdda | supply | 2.7 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | core supply, level-shifter outputs only |
+| vss | ground | | one ground for both domains |
+| ibias | input | analog | 10 uA sunk by the bias master |
+| ph1, ph2 | input | 3.3 V | non-overlapping phases, stage A samples in ph1 |
+| rst | input | 3.3 V | reset, active high, asynchronous |
+| raw_a, raw_b | output | 1.2 V | raw bits of stage A and stage B |
+| clk_core | output | 1.2 V | ph1 in the core domain |
+| run | output | 1.2 V | high while the loop runs freely |
+
+Capture raw_a on the rising edge of clk_core and raw_b on its falling edge. Every bit taken while run is low belongs to the reset, the start sequence or a range-guard event and must be discarded.
+
+## Repository
+
+| folder | content |
+|---|---|
+| xschem | leaf cells: ota, comparator, tgate, stage_logic, sequencer, ladder, bias, level_shifter and the hv gates |
+| spice | the hand-written levels above them, stage and chep |
+| benches | ngspice decks of the sign-off and of the blocks |
+| scripts | netlisting and the figures taken from bench waveforms (Tcl) |
+| tests | tcltest suites, with their inputs in tests/cases |
+| signoff | the locked limits, the project's configuration and the pending list |
+| doc | design review, design notes and verification records |
