@@ -4,10 +4,14 @@
 .include ../spice/chep.spice
 
 * supplies, bench bias kept off vdda
+* The bias source has 10 MOhm of output resistance and the pin 2 pF of pad and routing. An ideal
+* current source alone stops the transient with "timestep too small" at node ibias.
 vdd vdda 0 {vdd}
 vcore vddd 0 {vddd}
 vbias vbias 0 {vdd}
 ibias vbias ibias 10u
+rout ibias vss 10meg
+cpin ibias vss 2p
 vss vss 0 0
 
 * phases through 100 ohm

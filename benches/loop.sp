@@ -4,7 +4,7 @@
 .param rstlevel={vdd} trel=100n
 
 .control
-tran 0.5n 25.4u uic
+tran 1n 25.4u uic
 meas tran iavg avg i(vdd) from=2.5u to=25.25u
 let idd_ma = -1e3 * iavg
 echo "idd_ma = $&idd_ma"

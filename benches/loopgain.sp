@@ -84,15 +84,15 @@ xcsp sump csp cs_units
 xcfp sump cfp cf_units
 xcsm summ csm cs_units
 xcfm summ cfm cf_units
-xbsp thp csp ph1 ph1b vdda vss tgate wn=4u wp=8u
-xbfp thp cfp ph1 ph1b vdda vss tgate wn=4u wp=8u
-xbsm thm csm ph1 ph1b vdda vss tgate wn=4u wp=8u
-xbfm thm cfm ph1 ph1b vdda vss tgate wn=4u wp=8u
-xtsp sump vcm ph1 ph1b vdda vss tgate wn=2u wp=4u
-xtsm summ vcm ph1 ph1b vdda vss tgate wn=2u wp=4u
+xbsp thp csp ph1 ph1b vdda vss tgate wn=12u wp=24u
+xbfp thp cfp ph1 ph1b vdda vss tgate wn=12u wp=24u
+xbsm thm csm ph1 ph1b vdda vss tgate wn=12u wp=24u
+xbfm thm cfm ph1 ph1b vdda vss tgate wn=12u wp=24u
+xtsp sump vcm ph1 ph1b vdda vss tgate wn=8u wp=16u
+xtsm summ vcm ph1 ph1b vdda vss tgate wn=8u wp=16u
 xtso loadp loadm ph1 ph1b vdda vss tgate wn=2u wp=4u
-xfap cfp loadp ph2 ph2b vdda vss tgate wn=4u wp=8u
-xfam cfm loadm ph2 ph2b vdda vss tgate wn=4u wp=8u
+xfap cfp loadp ph2 ph2b vdda vss tgate wn=8u wp=16u
+xfam cfm loadm ph2 ph2b vdda vss tgate wn=8u wp=16u
 xdzp vcm csp ph2 ph2b vdda vss tgate wn=4u wp=8u
 xdzm vcm csm ph2 ph2b vdda vss tgate wn=4u wp=8u
 xdpp dacp csp off on vdda vss tgate wn=4u wp=8u
@@ -105,20 +105,20 @@ cwirep loadp vss 50f
 cwirem loadm vss 50f
 
 * next stage in its sampling phase: input select, comparators in reset, Cs and Cf
-xnselp loadp nxp on off vdda vss tgate wn=4u wp=8u
-xnselm loadm nxm on off vdda vss tgate wn=4u wp=8u
+xnselp loadp nxp on off vdda vss tgate wn=12u wp=24u
+xnselm loadm nxm on off vdda vss tgate wn=12u wp=24u
 xnhi vdda vss nxp nxm thp thm vss nqhi comparator
 xnlo vdda vss nxm nxp thp thm vss nqlo comparator
-xnbsp nxp ncsp ph2 ph2b vdda vss tgate wn=4u wp=8u
-xnbfp nxp ncfp ph2 ph2b vdda vss tgate wn=4u wp=8u
-xnbsm nxm ncsm ph2 ph2b vdda vss tgate wn=4u wp=8u
-xnbfm nxm ncfm ph2 ph2b vdda vss tgate wn=4u wp=8u
+xnbsp nxp ncsp ph2 ph2b vdda vss tgate wn=12u wp=24u
+xnbfp nxp ncfp ph2 ph2b vdda vss tgate wn=12u wp=24u
+xnbsm nxm ncsm ph2 ph2b vdda vss tgate wn=12u wp=24u
+xnbfm nxm ncfm ph2 ph2b vdda vss tgate wn=12u wp=24u
 xncsp nsump ncsp cs_units
 xncfp nsump ncfp cf_units
 xncsm nsumm ncsm cs_units
 xncfm nsumm ncfm cf_units
-xntsp nsump vcm ph2 ph2b vdda vss tgate wn=2u wp=4u
-xntsm nsumm vcm ph2 ph2b vdda vss tgate wn=2u wp=4u
+xntsp nsump vcm ph2 ph2b vdda vss tgate wn=8u wp=16u
+xntsm nsumm vcm ph2 ph2b vdda vss tgate wn=8u wp=16u
 
 * next stage in its amplify phase: bottom plates to vcm, as for a zero decision and a zero residue
 xnasp ncsp vcm ph1 ph1b vdda vss tgate wn=4u wp=8u

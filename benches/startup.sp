@@ -16,7 +16,7 @@
 .ic v(xchep.xseq.qb1)={icrun} v(xchep.xseq.qb2)={icrun} v(xchep.runa)={icrun}
 
 .control
-compose stops values 8.8u 3.9u 3.9u 3.9u 3.8u
+compose stops values 8.8u 3.4u 3.4u 3.4u 3.4u
 set index = 0
 foreach name short rail_p rail_n rail_cm beyond
   let index = $index + 1

@@ -44,3 +44,21 @@ No operating point for a stage with its logic
 
 Sampling tail at ss_2v7_125
    With 4u/8u bottom-plate switches and 2u/4u summing-node switches the next stage's sampling network left a tail of about 11 ns, and the OTA's output missed 0.1% within 47 ns (0.28% in the loopgain bench with the stage's switches). The bottom-plate and input-select switches are now 12u/24u and the summing-node switches 8u/16u.
+
+Time step too small on the bias line
+   The loop bench stopped at 10.7 us and the short start at 1.3 us (tt) and 0.5 us (ff_3v6_m40) with "timestep too small, trouble with node ibias". The gates of the bias mirrors had no capacitance but their own, and the switching OTAs kick them through the drain overlap of the mirror devices. Two cap_cmim units of 10 by 10 um on the mirror gates cured the tt case only. The benches now also give the ibias pin the 2 pF of pad and routing that it has in a system, and with it the short start at ff_3v6_m40 runs through. The figure scripts also fail when the supply column sags, because ngspice writes zeros after a transient that stopped early.
+
+Comparator
+----------
+
+Plain StrongARM on the ladder taps
+   The trip point moved by -142 mV on the real taps. The tail node falling at the clock edge pulls all four input gates down, by about 300 mV on the 8.8 kOhm taps but much less on the 2 kOhm signal side, and the reference devices sit 125 mV apart, so the difference becomes a differential error. Each input now goes through a small tgate onto its own 48 fF hold capacitor, which opens on the rising edge of clk one inverter before the tail turns on, so the kick lands alike on all four held gates.
+
+Triode-input core
+   A Lewis-Gray core resisted the kickback, but its input gain was so low that the latch mismatch pushed the offsets to the limits of the search, and it took 3.8 ns at ss_2v7_125. It was dropped.
+
+Latch memory
+   The SR latch loaded the core outputs directly, so its state changed the load and moved the trip point by tens of mV. Inverters between the core and the latch give both sides the same load, and the hysteresis is now below the 0.1 mV resolution of the search.
+
+Time step too small in the bisection
+   One search step about 1.8 mV from the trip point stopped at ff_3v6_m40 with the project-wide reltol of 1e-3. The comparator deck sets reltol=1e-4 itself.

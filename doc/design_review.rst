@@ -70,3 +70,26 @@ First review
      - medium
      - A fourth start at 1.5 Vref with rst never asserted.
      - Startup bench case beyond. The planted guard fault is pending.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - S1
+     - Start-up from a rail passes even if an amplifier never recovers. The three periods of the start sequence see ladder taps, not OTA outputs, so a common mode latched at vdda would pass the startup row, and the free-run figures were taken from the shorted start only.
+     - high
+     - Every start case runs well past loop closure, and the startup bench prints the fewest closed-loop decisions and the largest peak state over all cases. A fourth start puts both outputs of both stages at vdda (common-mode rail).
+     - Startup bench, cases short, rail_p, rail_n, rail_cm and beyond. decisions and peak_state are the worst over the cases.
+   * - S2
+     - Reset release is not aligned to the phases. With a stage logic of its own per stage, a release 1 ns before ph1 falls costs A its first +1, and a release in ph2 lets B sample first, which trips the guard in a healthy loop.
+     - high
+     - One sequencer for both stages. The stages leave reset together on a falling edge of ph2, so stage A always gets a full first sample, and stage B's selects are copied on the falling edge of ph1.
+     - Startup bench releases rst mid-ph1 (short), 1.5 ns before ph2 falls (rail_p), 1.5 ns after ph2 falls (rail_n) and mid-ph2 (rail_cm). The sequencer bench releases rst 30 ns and 0.3 ns before and 0.5 ns after a falling edge of ph2, and mid-ph1.

@@ -116,7 +116,7 @@ proc loop::startup {run} {
         set error 0.0
         foreach {clock mode} {ph2 cma ph1 cmb} {
             foreach edge [waves::crossings $table $clock $half fall] {
-                if {$edge > $sequence + 0.5 * $period} {
+                if {$edge > $sequence + 0.75 * $period} {
                     set error [expr {max($error, abs([waves::at $table $mode [expr {$edge - $lead}]]))}]
                     break
                 }

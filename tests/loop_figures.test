@@ -56,6 +56,10 @@ test bits-3 {a run flag high during reset is an error} -body {
     expr {[dict get $figures bit_errors] > 0}
 } -result 1
 
+test cm-1 {the common-mode error is the larger of both stages, in mV} -body {
+    format %.3f [dict get [loop::startup [loop::analyse [synthetic::loop {*}$sequence]]] cm_error_mv]
+} -result 2.000
+
 test guard-1 {a stage reset after the start counts as a guard event} -body {
     set figures [loop::startup [loop::analyse [synthetic::loop {*}$sequence -guard {700e-9 800e-9}]]]
     dict get $figures guard_events
