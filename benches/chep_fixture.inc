@@ -4,24 +4,24 @@
 .include ../spice/chep.spice
 
 * supplies, bench bias kept off vdda
-* The bias source has 10 MOhm of output resistance and the pin 2 pF of pad and routing. An ideal
+* The bias source has 10 MOhm of output resistance and the pin 1 pF of pad and routing. An ideal
 * current source alone stops the transient with "timestep too small" at node ibias.
-vdd vdda 0 {vdd}
-vcore vddd 0 {vddd}
-vbias vbias 0 {vdd}
+vdd vdda 0 pwl(0 0 20n {vdd})
+vcore vddd 0 pwl(0 0 20n {vddd})
+vbias vbias 0 pwl(0 0 20n {vdd})
 ibias vbias ibias 10u
 rout ibias vss 10meg
-cpin ibias vss 2p
+cpin ibias vss 1p
 vss vss 0 0
 
-* phases through 100 ohm
-vph1 ph1s 0 pulse(0 {vdd} 2n 1n 1n 56n 125n)
+* phases through 100 ohm, from the second period after power-up
+vph1 ph1s 0 pulse(0 {vdd} 127n 1n 1n 56n 125n)
 rph1 ph1s ph1 100
-vph2 ph2s 0 pulse(0 {vdd} 64.5n 1n 1n 56n 125n)
+vph2 ph2s 0 pulse(0 {vdd} 189.5n 1n 1n 56n 125n)
 rph2 ph2s ph2 100
 
 * reset through 100 ohm, released at trel
-vrst rsts 0 pwl(0 {rstlevel} {trel} {rstlevel} {trel + 1n} 0)
+vrst rsts 0 pwl(0 0 20n {rstlevel} {trel} {rstlevel} {trel + 1n} 0)
 rrst rsts rst 100
 
 xchep vdda vddd vss ibias ph1 ph2 rst raw_a raw_b clk_core run chep

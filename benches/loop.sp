@@ -1,11 +1,11 @@
 * CHEP loop, 200 periods from reset
 
 .include chep_fixture.inc
-.param rstlevel={vdd} trel=100n
+.param rstlevel={vdd} trel=350n
 
 .control
-tran 1n 25.4u uic
-meas tran iavg avg i(vdd) from=2.5u to=25.25u
+tran 1n 25.65u uic
+meas tran iavg avg i(vdd) from=2.75u to=25.5u
 let idd_ma = -1e3 * iavg
 echo "idd_ma = $&idd_ma"
 let ph1 = v(ph1)

@@ -3,7 +3,7 @@
 .include ../spice/stage.spice
 
 * supplies and bench bias
-* The bias source has 10 MOhm of output resistance and the pin 2 pF of pad and routing. An ideal
+* The bias source has 10 MOhm of output resistance and the pin 1 pF of pad and routing. An ideal
 * current source alone stops the transient with "timestep too small" at node ibias.
 vdd vdda 0 pwl(0 0 20n {vdd})
 vcore vddd 0 pwl(0 0 20n {vddd})
@@ -11,7 +11,7 @@ rcore vddd 0 100k
 vbias vbias 0 pwl(0 0 20n {vdd})
 ibias vbias ibias 10u
 rout ibias vss 10meg
-cpin ibias vss 2p
+cpin ibias vss 1p
 vss vss 0 0
 
 * bias, ladder and the stage under test with the next stage as its load

@@ -5,7 +5,7 @@
 * start cases, each with its own release point in the period
 .param case=1 vcm0=1.2
 .param rstlevel={case == 5 ? 0 : vdd}
-.param trel={case == 1 ? 155n : case == 2 ? 245n : case == 3 ? 248n : 220n}
+.param trel={case == 1 ? 405n : case == 2 ? 495n : case == 3 ? 498n : 470n}
 .param icap={case == 2 || case == 4 ? vdd : case == 3 ? 0 : case == 5 ? vcm0 + 0.75 : vcm0}
 .param icam={case == 3 || case == 4 ? vdd : case == 2 ? 0 : case == 5 ? vcm0 - 0.75 : vcm0}
 .ic v(xchep.ap)={icap} v(xchep.am)={icam} v(xchep.bp)={icap} v(xchep.bm)={icam}
@@ -16,7 +16,7 @@
 .ic v(xchep.xseq.qb1)={icrun} v(xchep.xseq.qb2)={icrun} v(xchep.runa)={icrun}
 
 .control
-compose stops values 8.8u 3.4u 3.4u 3.4u 3.4u
+compose stops values 9.05u 3.65u 3.65u 3.65u 3.4u
 set index = 0
 foreach name short rail_p rail_n rail_cm beyond
   let index = $index + 1
