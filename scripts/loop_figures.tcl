@@ -202,11 +202,14 @@ proc loop::raw_ones {run periods} {
     return [list [expr {double($ones) / $bits}] $bits]
 }
 
-# Return the worst ladder-tap deviations at the latch instants, in mV
+# Return the worst ladder-tap deviations at the latch instants, in mV, from their level at release
 proc loop::tap_deviation {run} {
     set table [dict get $run table]
     set half [dict get $run half]
     set origin [dict get $run origin]
+    if {$origin <= 0} {
+        error "loop: tap deviations need a release of rst, where the taps are quiet"
+    }
     set worst [dict create latch 0.0 dac 0.0]
     foreach clock {ph1 ph2} {
         foreach edge [waves::crossings $table $clock $half fall] {
@@ -215,7 +218,7 @@ proc loop::tap_deviation {run} {
             }
             foreach {kind taps} {latch {thp thm} dac {dacp dacm}} {
                 foreach tap $taps {
-                    set deviation [expr {1e3 * abs([waves::at $table $tap $edge] - [waves::at $table $tap 0])}]
+                    set deviation [expr {1e3 * abs([waves::at $table $tap $edge] - [waves::at $table $tap $origin])}]
                     dict set worst $kind [expr {max([dict get $worst $kind], $deviation)}]
                 }
             }

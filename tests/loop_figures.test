@@ -71,6 +71,16 @@ test guard-2 {a run never reset times its first guard event} -body {
     list [format %.2f [dict get $figures guard_periods]] [dict exists [loop::startup [loop::analyse [synthetic::loop {*}$sequence]]] guard_periods]
 } -result {1.20 0}
 
+test taps-1 {tap deviations are taken from the level at release, in mV} -body {
+    set table [synthetic::loop {*}$sequence]
+    set times [dict get $table time]
+    set taps [lmap time $times {expr {$time < 50e-9 ? 0.0 : ($time > 425e-9 && $time < 440e-9 ? 1.329 : 1.325)}}]
+    dict set table thp $taps
+    dict set table dacm [lmap time $times {expr {$time > 600e-9 && $time < 640e-9 ? 0.6985 : 0.7}}]
+    set worst [loop::tap_deviation [loop::analyse $table]]
+    list [format %.2f [dict get $worst latch]] [format %.2f [dict get $worst dac]]
+} -result {4.00 1.50}
+
 test ones-1 {raw ones count the captured bits} -body {
     lassign [loop::raw_ones [loop::analyse [synthetic::loop {*}$sequence]] 10] ones bits
     list [format %.4f $ones] $bits
