@@ -17,9 +17,14 @@ proc loop::analyse {table} {
     set supply [waves::supply $table vdda]
     set half [expr {$supply / 2}]
 
-    # Find the release of the external reset, or the start of the run
+    # Find the release of the external reset, or the start of a run that never asserts it
     set releases [waves::crossings $table rst $half fall]
-    set origin [expr {[waves::at $table rst 0] > $half ? ([llength $releases] ? [lindex $releases 0] : $end) : 0.0}]
+    set asserted [llength [waves::crossings $table rst $half rise]]
+    if {[waves::at $table rst 0] > $half || $asserted} {
+        set origin [expr {[llength $releases] ? [lindex $releases 0] : $end}]
+    } else {
+        set origin 0.0
+    }
 
     # Find the start of the sequence
     set starts {}

@@ -15,6 +15,12 @@ test periods-1 {periods run from release to the last of the six decisions} -body
     format %.3f [dict get [loop::startup $run] periods]
 } -result [format %.3f [expr {(497e-9 - 100e-9) / 125e-9}]]
 
+test periods-4 {a reset that rises after power-up is found as well} -body {
+    set table [synthetic::loop {*}$sequence]
+    dict set table rst [lmap time [dict get $table time] {expr {$time > 20e-9 && $time < 100e-9 ? 3.3 : 0.0}}]
+    format %.3f [dict get [loop::startup [loop::analyse $table]] periods]
+} -result [format %.3f [expr {(497e-9 - 100e-9) / 125e-9}]]
+
 test periods-2 {a stage that never decides -1 fails the count} -body {
     set options [dict replace $sequence -bdecisions {0 0 1 1 0 1 0 0 1 0 0}]
     set run [loop::analyse [synthetic::loop {*}$options]]
