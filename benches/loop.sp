@@ -1,6 +1,10 @@
 * CHEP loop, 200 periods from reset
 
 .include chep_fixture.inc
+
+* A reltol of 3e-4 ran through the start that stopped at 1e-3 with a time step too small, in 70%
+* of the CPU time that 1e-4 takes, which keeps the sign-off within its time.
+.option reltol=3e-4
 .param rstlevel={vdd} trel=350n
 
 .control

@@ -2,6 +2,10 @@
 
 .include chep_fixture.inc
 
+* A reltol of 3e-4 ran through the start that stopped at 1e-3 with a time step too small, in 70%
+* of the CPU time that 1e-4 takes, which keeps the sign-off within its time.
+.option reltol=3e-4
+
 * start cases, each with its own release point in the period
 .param case=1 vcm0=1.2
 .param rstlevel={case == 5 ? 0 : vdd}

@@ -46,7 +46,7 @@ Sampling tail at ss_2v7_125
    With 4u/8u bottom-plate switches and 2u/4u summing-node switches the next stage's sampling network left a tail of about 11 ns, and the OTA's output missed 0.1% within 47 ns (0.28% in the loopgain bench with the stage's switches). The bottom-plate and input-select switches are now 12u/24u and the summing-node switches 8u/16u.
 
 Time step too small on the bias line
-   With reltol=1e-3 the loop bench stopped at 10.7 us (tt) and the short start at 0.5 us (ff_3v6_m40) and 2.6 us (ss_2v7_m40), each time at a phase edge, with "timestep too small, trouble with node ibias". Decoupling the mirror gates with two cap_cmim units of 10 by 10 um did not cure it, nor did more Newton iterations (itl4=60) or a larger gmin. Three changes did, and all three are kept. The bench bias source has 10 MOhm of output resistance and the pin 1 pF of pad and routing, as in a system, because an ideal current source into the mirror's diode was the node that failed. The long benches run at reltol=1e-4, at about twice the CPU time, and the same 2.7 us start ran through at 1e-4 and at 3e-4. The figure scripts fail when the supply column sags, because ngspice writes zeros after a transient that stopped early.
+   With reltol=1e-3 the loop bench stopped at 10.7 us (tt) and the short start at 0.5 us (ff_3v6_m40) and 2.6 us (ss_2v7_m40), each time at a phase edge, with "timestep too small, trouble with node ibias". Decoupling the mirror gates with two cap_cmim units of 10 by 10 um did not cure it, nor did more Newton iterations (itl4=60) or a larger gmin. Three changes did, and all three are kept. The bench bias source has 10 MOhm of output resistance and the pin 1 pF of pad and routing, as in a system, because an ideal current source into the mirror's diode was the node that failed. The same 2.7 us start ran through at reltol=1e-4 (7.0 minutes) and at 3e-4 (5.0 minutes). The project runs at 1e-4, and the startup and loop benches at 3e-4 to keep the sign-off within its time. The figure scripts fail when the supply column sags, because ngspice writes zeros after a transient that stopped early.
 
 Time step too small at power-up
    At reltol=1e-4 the loop bench stopped at 10 ps, when every supply stepped to its full value with all nodes at 0 V. The supplies now ramp in 20 ns, the phases start one period later, and rst is released no earlier than 400 ns after power-up, so that the bias line (10 uA into about 1.3 pF) has settled.

@@ -35,4 +35,31 @@ The figure scripts (scripts/stage_figures.tcl and scripts/loop_figures.tcl) read
 CPU time
 --------
 
-CPU_TABLE
+Wall-clock times of single runs in sign-off run A (see the README), with eight runs sharing eight cores, one ngspice thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a sign-off
+     - Time of one run
+   * - stage
+     - 4 corners and 20 mismatch samples at tt
+     - 5.0 to 5.6 minutes
+   * - comparator
+     - 50 mismatch samples at tt
+     - 16 s
+   * - loopgain
+     - 4 corners
+     - 9 s
+   * - startup
+     - 4 corners
+     - 33 minutes for the shorted start alone (9.05 us at reltol 1e-4); the four other starts add 14.6 us
+   * - loop
+     - tt
+     - not finished when this page was written; 25.65 us at about 3.6 minutes a microsecond is about 92 minutes at reltol 1e-4
+
+At reltol 1e-4 the startup and loop benches alone would keep a sign-off near two hours, so both now run at reltol 3e-4, about 70% of that time. The whole sign-off is then expected near 90 minutes on 8 cores: about 18 minutes of stage, comparator and loopgain runs, then the startup and loop runs side by side. On 2 cores the short benches take about four times as long, which puts a sign-off past two hours. The time of the whole run with the 3e-4 setting has not been measured yet.
+
+The block benches, run on their own outside the sign-off, took: logic_cells 2 s, level_shifter 2 s, stage_logic 9 to 10 s and sequencer 55 to 78 s of CPU a corner.
+
