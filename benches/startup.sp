@@ -20,7 +20,7 @@
 .ic v(xchep.xseq.qb1)={icrun} v(xchep.xseq.qb2)={icrun} v(xchep.runa)={icrun}
 
 .control
-compose stops values 9.05u 3.65u 3.65u 3.65u 3.4u
+compose stops values 9.05u 4.75u 4.75u 4.75u 4.5u
 set index = 0
 foreach name short rail_p rail_n rail_cm beyond
   let index = $index + 1

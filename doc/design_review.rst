@@ -39,7 +39,7 @@ First review
      - The ladder cannot supply the DAC charge. The outer-branch slope falls to 1.87 to 1.90 at ss_2v7_125, and the thresholds of the other stage move with the last decision.
      - high
      - Ladder current 150 uA, DAC taps at 12 kOhm or less, threshold taps within 0.5 mV at every decision.
-     - Stage bench with the real ladder and a loaded next stage prints slope_lo and slope_hi: the lowest outer slope is 1.916, on the upper branch at ss_2v7_125 (sign-off run A). Loop bench prints tap_dev_latch_mv and tap_dev_dac_mv, taken from the tap levels at release.
+     - Stage bench with the real ladder and a loaded next stage prints slope_lo and slope_hi: the lowest outer slope is 1.916, on the upper branch at ss_2v7_125 (sign-off run A). Loop bench prints tap_dev_latch_mv and tap_dev_dac_mv, taken from the tap levels at release. A 0.7 us trial of the loop bench at tt gave about 42 mV on both, which includes the shift of the taps by the average DAC charge that the running loop draws, so the 0.5 mV aim is not shown to be met.
    * - R6
      - chep_post could not see the analog reset or the range guard.
      - high

@@ -22,7 +22,7 @@ Benches
      - The OTA in the amplify configuration, loaded by the next stage's sampling network and two comparators, bias from the sampling phase held by bench-only high-value paths, loops broken by voltage and current injection. ngspice's transient operating point is switched off with optran, so a failed operating point voids the run.
      - pm_dm_deg, pm_cm_deg, unity-gain frequencies, DC loop gains, operating-point and transient output common modes
    * - startup
-     - The whole loop from five starts: shorted capacitors (rst released mid-ph1, 64 closed-loop periods), differential rail of either sign (one period of rst, released 1.5 ns before and after a falling edge of ph2), common-mode rail (released mid-ph2) and a state of 1.5 Vref with rst never asserted.
+     - The whole loop from five starts: shorted capacitors (rst released mid-ph1, 64 closed-loop periods), differential rail of either sign (rst held from power-up, released 1.5 ns before and after a falling edge of ph2), common-mode rail (released mid-ph2) and a state of 1.5 Vref with rst never asserted. Every start other than the shorted one runs about 30 periods past loop closure.
      - periods, decisions, peak_state, bit_errors as the worst over the cases, and per case with its name appended, free_run_periods, cm_error_mv, guard_events, guard_periods_beyond
    * - loop
      - The whole loop for 200 periods from reset at the typical corner, core bits captured by sg13g2 flip-flops.
@@ -54,12 +54,12 @@ Wall-clock times of single runs in sign-off run A (see the README), with eight r
      - 9 s
    * - startup
      - 4 corners
-     - 33 minutes for the shorted start alone (9.05 us at reltol 1e-4); the four other starts add 14.6 us
+     - 33 minutes for the shorted start alone (9.05 us at reltol 1e-4); the four other starts add 18.75 us
    * - loop
      - tt
      - not finished when this page was written; 25.65 us at about 3.6 minutes a microsecond is about 92 minutes at reltol 1e-4
 
-At reltol 1e-4 the startup and loop benches alone would keep a sign-off near two hours, so both now run at reltol 3e-4, about 70% of that time. The whole sign-off is then expected near 90 minutes on 8 cores: about 18 minutes of stage, comparator and loopgain runs, then the startup and loop runs side by side. On 2 cores the short benches take about four times as long, which puts a sign-off past two hours. The time of the whole run with the 3e-4 setting has not been measured yet.
+At reltol 1e-4 the startup and loop benches alone would keep a sign-off near two hours, so both now run at reltol 3e-4, about 70% of that time. The whole sign-off is then expected near 90 to 100 minutes on 8 cores: about 18 minutes of stage, comparator and loopgain runs, then the startup and loop runs side by side. On 2 cores the short benches take about four times as long, which puts a sign-off past two hours. The time of the whole run with the 3e-4 setting has not been measured yet.
 
 The block benches, run on their own outside the sign-off, took: logic_cells 2 s, level_shifter 2 s, stage_logic 9 to 10 s and sequencer 55 to 78 s of CPU a corner.
 
