@@ -36,13 +36,21 @@ proc loop::analyse {table} {
     set sequence [expr {[llength $starts] ? [lindex $starts 0] : ""}]
 
     # Read each decision after its latch settles
+    # Latches still hold their power-up state before the release, so a decision with both
+    # comparators set is skipped there and fails the run after it.
     set decisions {}
     foreach {stage clock high low} {a ph1 ahi alo b ph2 bhi blo} {
         foreach edge [waves::crossings $table $clock $half fall] {
             if {$edge + $period + $settle > $end} {
                 continue
             }
-            lappend decisions [list $edge $stage [waves::decision $table $high $low [expr {$edge + $settle}] $half]]
+            if {[catch {waves::decision $table $high $low [expr {$edge + $settle}] $half} value]} {
+                if {$edge > $origin} {
+                    error $value
+                }
+                continue
+            }
+            lappend decisions [list $edge $stage $value]
         }
     }
     set decisions [lsort -real -index 0 $decisions]

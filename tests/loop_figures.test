@@ -21,6 +21,18 @@ test periods-4 {a reset that rises after power-up is found as well} -body {
     format %.3f [dict get [loop::startup [loop::analyse $table]] periods]
 } -result [format %.3f [expr {(497e-9 - 100e-9) / 125e-9}]]
 
+test decisions-2 {both comparators set is skipped before release and fails after it} -body {
+    set table [synthetic::loop {*}$sequence]
+    set before [lmap time [dict get $table time] {expr {$time > 60e-9 && $time < 90e-9 ? 3.3 : 0.0}}]
+    dict set table alo [lmap value [dict get $table alo] extra $before {expr {max($value, $extra)}}]
+    dict set table ahi [lmap value [dict get $table ahi] extra $before {expr {max($value, $extra)}}]
+    set early [dict get [loop::startup [loop::analyse $table]] periods]
+    set after [dict get $table ahi]
+    dict set table ahi [lmap value $after time [dict get $table time] {expr {$time > 690e-9 && $time < 720e-9 ? 3.3 : $value}}]
+    dict set table alo [lmap value [dict get $table alo] time [dict get $table time] {expr {$time > 690e-9 && $time < 720e-9 ? 3.3 : $value}}]
+    list [format %.3f $early] [catch {loop::analyse $table} message] [string match "*both comparators*" $message]
+} -result [list [format %.3f [expr {(497e-9 - 100e-9) / 125e-9}]] 1 1]
+
 test periods-2 {a stage that never decides -1 fails the count} -body {
     set options [dict replace $sequence -bdecisions {0 0 1 1 0 1 0 0 1 0 0}]
     set run [loop::analyse [synthetic::loop {*}$options]]
