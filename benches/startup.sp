@@ -8,19 +8,26 @@
 
 * start cases, each with its own release point in the period
 .param case=1 vcm0=1.2
-.param rstlevel={case == 5 ? 0 : vdd}
-.param trel={case == 1 ? 405n : case == 2 ? 495n : case == 3 ? 498n : 470n}
-.param icap={case == 2 || case == 4 ? vdd : case == 3 ? 0 : case == 5 ? vcm0 + 0.75 : vcm0}
-.param icam={case == 3 || case == 4 ? vdd : case == 2 ? 0 : case == 5 ? vcm0 - 0.75 : vcm0}
+.param rstlevel={vdd}
+.param trel={case == 1 || case == 5 ? 405n : case == 2 ? 495n : case == 3 ? 498n : 470n}
+.param icap={case == 2 || case == 4 ? vdd : case == 3 ? 0 : vcm0}
+.param icam={case == 3 || case == 4 ? vdd : case == 2 ? 0 : vcm0}
 .ic v(xchep.ap)={icap} v(xchep.am)={icam} v(xchep.bp)={icap} v(xchep.bm)={icam}
 
-* a free-running sequencer for the start beyond the range, where rst is never asserted
-.param icrun={case == 5 ? vdd : 0}
-.ic v(xchep.xseq.q0)={icrun} v(xchep.xseq.q1)={icrun} v(xchep.xseq.q2)={icrun} v(xchep.xseq.q3)={icrun}
-.ic v(xchep.xseq.qb1)={icrun} v(xchep.xseq.qb2)={icrun} v(xchep.runa)={icrun}
+* beyond the range: after the loop has closed, stage B's outputs are forced to 1.5 Vref for
+* one sampling phase of stage A, and rst is never asserted again
+.param tinject={case == 5 ? 1635n : 1}
+.model inject sw vt=0.5 vh=0.1 ron=10 roff=1e12
+vinject inject 0 pwl(0 0 {tinject} 0 {tinject + 1n} 1 {tinject + 40n} 1 {tinject + 41n} 0)
+einjp injp 0 xchep.vcm 0 1
+vinjp injp2 injp 0.75
+einjm injm 0 xchep.vcm 0 1
+vinjm injm2 injm -0.75
+sinjp xchep.bp injp2 inject 0 inject
+sinjm xchep.bm injm2 inject 0 inject
 
 .control
-compose stops values 9.05u 4.75u 4.75u 4.75u 4.5u
+compose stops values 9.05u 4.75u 4.75u 4.75u 5.75u
 set index = 0
 foreach name short rail_p rail_n rail_cm beyond
   let index = $index + 1

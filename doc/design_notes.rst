@@ -51,6 +51,9 @@ Time step too small on the bias line
 Time step too small at power-up
    At reltol=1e-4 the loop bench stopped at 10 ps, when every supply stepped to its full value with all nodes at 0 V. The supplies now ramp in 20 ns, the phases start one period later, and rst is released no earlier than 400 ns after power-up, so that the bias line (10 uA into about 1.3 pF) has settled.
 
+Start beyond the range lost its state at power-up
+   The start beyond the range set the stage outputs and a running sequencer with .ic at time zero. Once the supplies ramp from 0 V, nothing holds those nodes until the supply is up, so the start could not be relied on to begin beyond the range (found by reading the deck, not by a failing run). The state is now forced onto stage B's outputs by bench-only switches for one sampling phase of stage A, twelve periods after a normal start.
+
 Comparator
 ----------
 

@@ -69,7 +69,7 @@ First review
      - No bench drives the loop past the range, so a range guard with a wiring slip passes.
      - medium
      - A fourth start at 1.5 Vref with rst never asserted.
-     - Startup bench case beyond. The planted guard fault is pending.
+     - Startup bench case beyond. Twelve periods after a normal start, bench-only switches hold stage B's outputs at 1.5 Vref for one sampling phase of stage A, and rst is never asserted again. The bench prints guard_events_beyond and guard_recovery_periods_beyond. The sequencer bench checks the decision pairs in both orders (A+B+ and B-A- fire, A+B-, A0B+ and A-B+ do not). The planted guard fault is pending.
 
 Second review
 -------------

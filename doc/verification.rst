@@ -22,8 +22,8 @@ Benches
      - The OTA in the amplify configuration, loaded by the next stage's sampling network and two comparators, bias from the sampling phase held by bench-only high-value paths, loops broken by voltage and current injection. ngspice's transient operating point is switched off with optran, so a failed operating point voids the run.
      - pm_dm_deg, pm_cm_deg, unity-gain frequencies, DC loop gains, operating-point and transient output common modes
    * - startup
-     - The whole loop from five starts: shorted capacitors (rst released mid-ph1, 64 closed-loop periods), differential rail of either sign (rst held from power-up, released 1.5 ns before and after a falling edge of ph2), common-mode rail (released mid-ph2) and a state of 1.5 Vref with rst never asserted. Every start other than the shorted one runs about 30 periods past loop closure.
-     - periods, decisions, peak_state, bit_errors as the worst over the cases, and per case with its name appended, free_run_periods, cm_error_mv, guard_events, guard_periods_beyond
+     - The whole loop from five starts: shorted capacitors (rst released mid-ph1, 64 closed-loop periods), differential rail of either sign (rst held from power-up, released 1.5 ns before and after a falling edge of ph2), common-mode rail (released mid-ph2), and a state of 1.5 Vref forced by bench-only switches onto stage B's outputs for one sampling phase of stage A, twelve periods after a normal start, with rst never asserted again. Every start other than the shorted one runs about 30 periods past loop closure, and the last one about 30 periods past its guard event.
+     - periods, decisions, peak_state, bit_errors as the worst over the cases, and per case with its name appended, free_run_periods, cm_error_mv, guard_events, and for the start beyond the range guard_recovery_periods from the guard event until both stages show all three decisions again
    * - loop
      - The whole loop for 200 periods from reset at the typical corner, core bits captured by sg13g2 flip-flops.
      - idd_ma, raw_ones, raw_bits, tap_dev_latch_mv, tap_dev_dac_mv and the start-up figures of this run

@@ -85,7 +85,7 @@ proc loop::startup {run} {
     set sequence [dict get $run sequence]
     set end [dict get $run end]
     set half [dict get $run half]
-    set failed [expr {ceil($end / $period) + 1}]
+    set failed 999
     set figures [dict create]
 
     # Count periods from release until all decisions
@@ -99,7 +99,11 @@ proc loop::startup {run} {
     } else {
         set done [all_three $run $sequence]
         dict set figures periods [expr {$done eq "" ? $failed : ($done - $origin) / $period}]
-        set closed [expr {$sequence + 3 * $period}]
+
+        # Judge the closed loop after the last start, so that a run driven beyond the range on
+        # purpose is judged once the guard has brought it back
+        set base [lindex [lmap time [waves::crossings $table rsts $half fall] {expr {$time >= $sequence ? $time : [continue]}}] end]
+        set closed [expr {$base + 3 * $period}]
         set done [all_three $run $closed]
         dict set figures free_run_periods [expr {$done eq "" ? $failed : ($done - $closed) / $period}]
 
@@ -117,7 +121,7 @@ proc loop::startup {run} {
         set peak 0.0
         foreach {clock state} {ph2 xa ph1 xb} {
             foreach edge [waves::crossings $table $clock $half fall] {
-                if {$edge > $sequence + $period} {
+                if {$edge > $base + $period} {
                     set scale [expr {[waves::at $table vref $edge] / 2}]
                     set peak [expr {max($peak, abs([waves::at $table $state [expr {$edge - $lead}]]) / $scale)}]
                 }
@@ -148,6 +152,15 @@ proc loop::startup {run} {
         }
     }
     dict set figures guard_events $events
+
+    # Time the recovery from the first guard event until both stages show all three decisions
+    if {$events} {
+        set rises [lmap time [waves::crossings $table rsts $half rise] {expr {$time > $sequence ? $time : [continue]}}]
+        set fired [lindex $rises 0]
+        set restarts [lmap time [waves::crossings $table rsts $half fall] {expr {$time > $fired ? $time : [continue]}}]
+        set done [expr {[llength $restarts] ? [all_three $run [lindex $restarts 0]] : ""}]
+        dict set figures guard_recovery_periods [expr {$done eq "" ? $failed : ($done - $fired) / $period}]
+    }
 
     # Time the guard when the run starts beyond the range with rst never asserted
     if {$origin == 0} {

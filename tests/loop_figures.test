@@ -83,6 +83,21 @@ test guard-1 {a stage reset after the start counts as a guard event} -body {
     dict get $figures guard_events
 } -result 1
 
+test guard-3 {recovery runs from the guard event to all three decisions after the restart} -body {
+    set options [dict replace $sequence -guard {700e-9 747e-9} \
+        -adecisions {0 1 -1 0 1 1 0 1 -1 0 0} -bdecisions {0 0 1 -1 1 0 1 -1 0 0 0}]
+    set figures [loop::startup [loop::analyse [synthetic::loop {*}$options]]]
+    list [dict get $figures guard_events] [format %.3f [dict get $figures guard_recovery_periods]]
+} -result [list 1 [format %.3f [expr {(1122e-9 - 700e-9) / 125e-9}]]]
+
+test guard-4 {a run brought back by the guard is judged after its restart} -body {
+    set options [dict replace $sequence -guard {700e-9 747e-9} -periods 14 \
+        -adecisions {0 1 -1 0 1 1 0 1 -1 0 -1 1 0} -bdecisions {0 0 1 -1 1 0 1 -1 0 0 1 -1 0} \
+        -states {0 0 0.1 0.2 1.2 0 0 0.3 -0.4 0.2 0 0 0}]
+    set figures [loop::startup [loop::analyse [synthetic::loop {*}$options]]]
+    list [format %.2f [dict get $figures peak_state]] [dict get $figures decisions]
+} -result {0.80 3}
+
 test guard-2 {a run never reset times its first guard event} -body {
     set options [dict replace $sequence -release 0 -start 0 -guard {150e-9 300e-9}]
     set figures [loop::startup [loop::analyse [synthetic::loop {*}$options]]]
