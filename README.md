@@ -50,17 +50,17 @@ Every figure below comes from the schematic (transistors, estimated wire loads, 
 | comparator offset, stretch | sigma at most 4 mV | not met (5.42 and 4.61 mV) | tt | schematic | sign-off run A, comparator bench |
 | phase_margin | at least 60 deg | 88.3 to 97.1 deg | all four | schematic | sign-off run A, loopgain bench |
 | cm_phase_margin | at least 45 deg | 99.2 to 101.9 deg | all four | schematic | sign-off run A, loopgain bench |
-| startup | at most 20 periods | 3.73 from the shorted start, 3.01 from the positive rail | all four | schematic | sign-off run A, startup bench, first two starts |
-| free_run_decisions | at least 3 | 3 | all four | schematic | sign-off run A, startup bench, first two starts |
-| free_run_peak_state | at most 1.1 | 0.958 to 0.985 | all four | schematic | sign-off run A, startup bench, first two starts |
-| core_bit_errors | 0 | 0 | all four | schematic | sign-off run A, startup bench, first two starts |
+| startup | at most 20 periods | 3.73 shorted, 3.01 positive rail, 3.99 negative rail | all four | schematic | sign-off run A, startup bench, first three starts |
+| free_run_decisions | at least 3 | 3 | all four | schematic | sign-off run A, startup bench, first three starts |
+| free_run_peak_state | at most 1.1 | 0.913 to 0.987 | all four | schematic | sign-off run A, startup bench, first three starts |
+| core_bit_errors | 0 | 0 | all four | schematic | sign-off run A, startup bench, first three starts |
 | supply_current | at most 1.0 mA | 0.621 mA | tt | schematic | loop run B |
 | loop_raw_ones | 0.35 to 0.65 | 0.515 of 400 bits | tt | schematic | loop run B |
 | model_rms_error, xor4_ones, raw_ones_stretch | | not built yet | | model | |
 | logic_failures, logic_unknown_outputs, logic_checked_bits | | not built yet | | | |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not built yet | | | |
 
-Sign-off run A is `bash .ci/run` on a clean clone of this tree's sign-off configuration (commit "Ramp the supplies at power-up and release rst after the bias line has settled", reltol 1e-4). The start-up figures above are its shorted and positive-rail starts at each corner, recomputed from the run's waveforms by the current scripts/loop_figures.tcl. The other starts and the loop bench of that run had not finished when this page was written. Since run A the startup and loop benches run at reltol 3e-4 instead of 1e-4, every start runs about 30 periods past loop closure, and the start beyond the range is forced by bench switches after a normal start, so the next sign-off run is the first of the benches as they now stand. Loop run B is `signoff sim signoff/chep.toml loop --corner tt` on the same circuit with the earlier bench settings (reltol 1e-3, supplies stepped at power-up, release 100 ns after power-up). The sign-off writes every figure of a run to build/signoff/chep/spec/table.md.
+Sign-off run A is `bash .ci/run` on a clean clone of this tree's sign-off configuration (commit "Ramp the supplies at power-up and release rst after the bias line has settled", reltol 1e-4). The start-up figures above are its shorted and differential-rail starts at each corner (the common-mode rail start at ss_2v7_125, the only one finished, gave 3.21 periods, 3 decisions and a peak state of 0.978), recomputed from the run's waveforms by the current scripts/loop_figures.tcl. The other starts and the loop bench of that run had not finished when this page was written. Since run A the startup and loop benches run at reltol 3e-4 instead of 1e-4, every start runs about 30 periods past loop closure, and the start beyond the range is forced by bench switches after a normal start, so the next sign-off run is the first of the benches as they now stand. Loop run B is `signoff sim signoff/chep.toml loop --corner tt` on the same circuit with the earlier bench settings (reltol 1e-3, supplies stepped at power-up, release 100 ns after power-up). The sign-off writes every figure of a run to build/signoff/chep/spec/table.md.
 
 Rows that are not met at every corner, and every part that is not built yet, stand in [signoff/pending](signoff/pending) with their reason.
 
