@@ -16,6 +16,7 @@ proc loop::analyse {table} {
     set end [lindex [dict get $table time] end]
     set supply [waves::supply $table vdda]
     set half [expr {$supply / 2}]
+    set core [expr {[waves::supply $table vddd] / 2}]
 
     # Find the release of the external reset, or the start of a run that never asserts it
     set releases [waves::crossings $table rst $half fall]
@@ -27,12 +28,7 @@ proc loop::analyse {table} {
     }
 
     # Find the start of the sequence
-    set starts {}
-    foreach time [waves::crossings $table rsts $half fall] {
-        if {$time > $origin} {
-            lappend starts $time
-        }
-    }
+    set starts [later [waves::crossings $table rsts $half fall] $origin]
     set sequence [expr {[llength $starts] ? [lindex $starts 0] : ""}]
 
     # Read each decision after its latch settles
@@ -54,7 +50,12 @@ proc loop::analyse {table} {
         }
     }
     set decisions [lsort -real -index 0 $decisions]
-    return [dict create table $table end $end half $half origin $origin sequence $sequence decisions $decisions]
+    return [dict create table $table end $end half $half core $core origin $origin sequence $sequence decisions $decisions]
+}
+
+# Keep the times that come after an instant
+proc loop::later {times after} {
+    lmap time $times {expr {$time > $after ? $time : [continue]}}
 }
 
 # Count the periods until both stages have shown all three decisions after a time
@@ -143,21 +144,13 @@ proc loop::startup {run} {
     }
 
     # Count guard events after the start
-    set events 0
-    if {$sequence ne ""} {
-        foreach time [waves::crossings $table rsts $half rise] {
-            if {$time > $sequence} {
-                incr events
-            }
-        }
-    }
+    set events [expr {$sequence eq "" ? 0 : [llength [later [waves::crossings $table rsts $half rise] $sequence]]}]
     dict set figures guard_events $events
 
     # Time the recovery from the first guard event until both stages show all three decisions
     if {$events} {
-        set rises [lmap time [waves::crossings $table rsts $half rise] {expr {$time > $sequence ? $time : [continue]}}]
-        set fired [lindex $rises 0]
-        set restarts [lmap time [waves::crossings $table rsts $half fall] {expr {$time > $fired ? $time : [continue]}}]
+        set fired [lindex [later [waves::crossings $table rsts $half rise] $sequence] 0]
+        set restarts [later [waves::crossings $table rsts $half fall] $fired]
         set done [expr {[llength $restarts] ? [all_three $run [lindex $restarts 0]] : ""}]
         dict set figures guard_recovery_periods [expr {$done eq "" ? $failed : ($done - $fired) / $period}]
     }
@@ -177,7 +170,7 @@ proc loop::bit_errors {run} {
     set table [dict get $run table]
     set end [dict get $run end]
     set half [dict get $run half]
-    set core [expr {[waves::supply $table vddd] / 2}]
+    set core [dict get $run core]
     set errors 0
     foreach item [dict get $run decisions] {
         lassign $item time stage value
@@ -210,7 +203,7 @@ proc loop::raw_ones {run periods} {
     variable period
     set table [dict get $run table]
     set origin [dict get $run origin]
-    set core [expr {[waves::supply $table vddd] / 2}]
+    set core [dict get $run core]
     set ones 0
     set bits 0
     foreach item [dict get $run decisions] {
