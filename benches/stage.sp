@@ -17,9 +17,9 @@ vss vss 0 0
 * bias, ladder and the stage under test with the next stage as its load
 xbias vss ibias iladder iota_a iota_b bias
 xladder vdda vss iladder dacp startp thp vcm thm startm dacm ladder
-xa vdda vss iota_a ph1 ph2 rst vdda vss vss vss inp inm ap am
+xa vdda vss iota_a ph1 ph2 rst rst vdda vss vss vss inp inm ap am
 + dacp startp thp vcm thm startm dacm ahi alo rawa stage
-xb vdda vss iota_b ph2 ph1 rst vdda vss vss vss ap am bp bm
+xb vdda vss iota_b ph2 ph1 rst rst vdda vss vss vss ap am bp bm
 + dacp startp thp vcm thm startm dacm bhi blo rawb stage
 cbp bp vss 60f
 cbm bm vss 60f

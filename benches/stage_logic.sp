@@ -29,7 +29,7 @@ rselp selps selp 100
 rselm selms selm 100
 rseln selns seln 100
 
-xlogic vdda vss phs pha rst hi lo seln selp selz selm ts tsb bs bsb fa fab dp dpb dz dzb dm dmb
+xlogic vdda vss phs pha rst rst hi lo seln selp selz selm ts tsb bs bsb fa fab dp dpb dz dzb dm dmb
 + mn mnb mp mpb mz mzb mm mmb ro rob clk raw stage_logic
 
 * load every pair with the tgates that it drives in the stage and the OTA, plus 10 fF of wire a line
@@ -126,7 +126,7 @@ while k < 10
     let want_mz = v(selz)[idx] gt half
     let want_mm = v(selm)[idx] gt half
     let want_ro = in_rst
-    let want_clk = 1 - in_phs
+    let want_clk = (1 - in_phs) * (1 - in_rst)
     let want_raw = in_hi + in_lo
     foreach name ts bs fa dp dz dm mn mp mz mm ro
       let want_{$name}b = 1 - want_$name

@@ -6,10 +6,11 @@
 xbias vss ibias iladder iota_a iota_b bias
 xladder vdda vss iladder dacp startp thp vcm thm startm dacm ladder
 
-* stage A samples B in ph1, stage B samples A in ph2
-xa vdda vss iota_a ph1 ph2 rst_s sela_n sela_p sela_z sela_m bp bm ap am
+* stage A samples B in ph1, stage B samples A in ph2. rst_s parks the stages; the external rst
+* also holds their comparators precharged, so that none decides while the supply rises
+xa vdda vss iota_a ph1 ph2 rst_s rst sela_n sela_p sela_z sela_m bp bm ap am
 + dacp startp thp vcm thm startm dacm ahi alo rawa stage
-xb vdda vss iota_b ph2 ph1 rst_s selb_n selb_p selb_z selb_m ap am bp bm
+xb vdda vss iota_b ph2 ph1 rst_s rst selb_n selb_p selb_z selb_m ap am bp bm
 + dacp startp thp vcm thm startm dacm bhi blo rawb stage
 
 * reset, start sequence and range guard for both stages

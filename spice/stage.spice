@@ -1,10 +1,10 @@
 * CHEP stage
 
-.subckt stage vdda vss ibias phs pha rst seln selp selz selm inp inm outp outm
+.subckt stage vdda vss ibias phs pha rst hold seln selp selz selm inp inm outp outm
 + dacp startp thp vcm thm startm dacm hi lo raw
 
 * phase buffers, decode and input selects
-xlogic vdda vss phs pha rst hi lo seln selp selz selm ts tsb bs bsb fa fab dp dpb dz dzb dm dmb
+xlogic vdda vss phs pha rst hold hi lo seln selp selz selm ts tsb bs bsb fa fab dp dpb dz dzb dm dmb
 + mn mnb mp mpb mz mzb mm mmb ro rob clk raw stage_logic
 
 * input select, normal path wide because it sits in the sampling path

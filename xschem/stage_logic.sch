@@ -142,11 +142,12 @@ C {lab_pin.sym} 580 2200 0 0 {name=l103 lab=vdda}
 C {lab_pin.sym} 580 2320 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 500 2260 0 0 {name=l105 lab=dz}
 C {lab_pin.sym} 660 2260 0 1 {name=l106 lab=dzb}
-T {comparator clock from the advanced phase, sized for two comparators} -40 2510 0 0 0.25 0.25 {}
-C {hv_inv.sym} 120 2620 0 0 {name=x17 wn=2.4u wp=4.8u}
+T {comparator clock: the advanced phase, held low by hold (the external reset) so that the comparators stay precharged through power-up instead of deciding on a rising supply. The internal reset leaves them running, so a range-guard restart sees fresh decisions. Series pmos 9.6u, sized for two comparators} -40 2510 0 0 0.25 0.25 {}
+C {hv_nor2.sym} 120 2620 0 0 {name=x17 wn=2.4u wp=9.6u}
 C {lab_pin.sym} 120 2560 0 0 {name=l107 lab=vdda}
 C {lab_pin.sym} 120 2680 0 0 {name=l108 lab=vss}
 C {lab_pin.sym} 40 2620 0 0 {name=l109 lab=phs}
+C {lab_pin.sym} 40 2640 0 0 {name=l300 lab=hold}
 C {lab_pin.sym} 200 2620 0 1 {name=l110 lab=clk}
 T {mux buffers: the 6u nmos slows the falling enb, the wide devices make turn-off fast, so a select change breaks before it makes} -40 2830 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2920 0 0 {name=M9 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -235,6 +236,7 @@ C {iopin.sym} -500 20 0 0 {name=p2 lab=vss}
 C {ipin.sym} -500 40 0 0 {name=p3 lab=phs}
 C {ipin.sym} -500 60 0 0 {name=p4 lab=pha}
 C {ipin.sym} -500 80 0 0 {name=p5 lab=rst}
+C {ipin.sym} -500 700 0 0 {name=p36 lab=hold}
 C {ipin.sym} -500 100 0 0 {name=p6 lab=hi}
 C {ipin.sym} -500 120 0 0 {name=p7 lab=lo}
 C {ipin.sym} -500 140 0 0 {name=p8 lab=seln}

@@ -22,6 +22,7 @@ L 4 -100 -120 -80 -120 {}
 L 4 -100 -100 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
+L 4 -100 -40 -80 -40 {}
 L 4 80 -220 100 -220 {}
 L 4 80 -200 100 -200 {}
 L 4 80 -180 100 -180 {}
@@ -51,6 +52,7 @@ B 5 -2.5 277.5 2.5 282.5 {name=vss dir=inout}
 B 5 -102.5 -222.5 -97.5 -217.5 {name=phs dir=in}
 B 5 -102.5 -202.5 -97.5 -197.5 {name=pha dir=in}
 B 5 -102.5 -182.5 -97.5 -177.5 {name=rst dir=in}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=hold dir=in}
 B 5 -102.5 -162.5 -97.5 -157.5 {name=hi dir=in}
 B 5 -102.5 -142.5 -97.5 -137.5 {name=lo dir=in}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=seln dir=in}
@@ -92,6 +94,7 @@ T {seln} -75 -125 0 0 0.15 0.15 {}
 T {selp} -75 -105 0 0 0.15 0.15 {}
 T {selz} -75 -85 0 0 0.15 0.15 {}
 T {selm} -75 -65 0 0 0.15 0.15 {}
+T {hold} -75 -45 0 0 0.15 0.15 {}
 T {ts} 75 -225 0 1 0.15 0.15 {}
 T {tsb} 75 -205 0 1 0.15 0.15 {}
 T {bs} 75 -185 0 1 0.15 0.15 {}

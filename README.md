@@ -93,12 +93,12 @@ Other targets:
 | vss | ground | | one ground for both domains |
 | ibias | input | analog | 10 uA sunk by the bias master |
 | ph1, ph2 | input | 3.3 V | non-overlapping phases, stage A samples in ph1 |
-| rst | input | 3.3 V | reset, active high, asynchronous |
+| rst | input | 3.3 V | reset, active high, asynchronous; hold it high while the supplies rise |
 | raw_a, raw_b | output | 1.2 V | raw bits of stage A and stage B |
 | clk_core | output | 1.2 V | ph1 in the core domain |
 | run | output | 1.2 V | high while the loop runs freely |
 
-Capture raw_a on the rising edge of clk_core and raw_b on its falling edge. Every bit taken while run is low belongs to the reset, the start sequence or a range-guard event and must be discarded.
+While rst is high the stages are parked and their comparators stay precharged, so hold it from power-up until the supplies and the bias current have settled (the benches release it 400 ns or more after a 20 ns supply ramp). The start sequence begins on the first falling edge of ph2 after rst falls. Capture raw_a on the rising edge of clk_core and raw_b on its falling edge, from a register that is held in reset with the source. Every bit taken while run is low belongs to the reset, the start sequence or a range-guard event and must be discarded.
 
 ## Repository
 
