@@ -24,12 +24,12 @@ First review
      - Reset shorts the differential state only, so the CMFB capacitors keep a rail charge and the output common mode is wrong for 10 to 18 periods.
      - high
      - rst ties both OTA outputs to VCM and refreshes the CMFB capacitors to their references.
-     - Startup bench prints cm_error_mv at the end of each stage's first amplify phase a period after release. Aim missed: 21.7 to 27.8 mV from the shorted start at the four corners (sign-off run A). The benches hold rst from power-up until the bias line has settled, so the rail starts see three to four periods of rst, not one.
+     - Startup bench prints cm_error_mv at the end of each stage's first amplify phase a period after release. Aim missed: 12.4 to 26.5 mV over the five starts at the four corners (sign-off run C), and 55.7 mV in the loop bench at tt, which releases rst at 350 ns instead of 405 ns or later. The benches hold rst from power-up until the bias line has settled, so the rail starts see three to four periods of rst, not one.
    * - R3
      - No tap pair gives a +-0.25 V reference at the signal's common mode, so the trip point moves to about 0.34 V and the range guard fires in normal operation.
      - medium
      - Eight Vref/8 segments. Each reference pair sits on VCM +-Vref/8.
-     - Comparator bench prints trip_hi_v and trip_lo_v. At the four corners the trips lay within 1.2 mV of Vref/4 in a single run of the comparator bench each, and the mean offsets over 50 samples at tt are 0.84 and -0.85 mV (sign-off run A). Startup bench prints peak_state (at most 0.985 from the shorted start) and guard_events (none).
+     - Comparator bench prints trip_hi_v and trip_lo_v. At the four corners the trips lay within 1.2 mV of Vref/4 in a single run of the comparator bench each, and the mean offsets over 50 samples at tt are 0.84 and -0.85 mV (sign-off run C). Startup bench prints peak_state (at most 0.999 over the five starts at the four corners, sign-off run C) and guard_events (none, except the single event that the start beyond the range is built to cause).
    * - R4
      - With 1e6 raw bits only 2.5e5 leave the XOR-4, and the window is two standard deviations.
      - medium
@@ -39,7 +39,7 @@ First review
      - The ladder cannot supply the DAC charge. The outer-branch slope falls to 1.87 to 1.90 at ss_2v7_125, and the thresholds of the other stage move with the last decision.
      - high
      - Ladder current 150 uA, DAC taps at 12 kOhm or less, threshold taps within 0.5 mV at every decision.
-     - Stage bench with the real ladder and a loaded next stage prints slope_lo and slope_hi: the lowest outer slope is 1.916, on the upper branch at ss_2v7_125 (sign-off run A). Loop bench prints tap_dev_latch_mv and tap_dev_dac_mv, taken from the tap levels at release. A 0.7 us trial of the loop bench at tt gave about 42 mV on both, which includes the shift of the taps by the average DAC charge that the running loop draws, so the 0.5 mV aim is not shown to be met.
+     - Stage bench with the real ladder and a loaded next stage prints slope_lo and slope_hi: the lowest outer slope is 1.916, on the upper branch at ss_2v7_125 (sign-off run C). Loop bench prints tap_dev_latch_mv and tap_dev_dac_mv, taken from the tap levels at release. The loop bench at tt gave 44.6 and 44.1 mV (sign-off run C), which includes the shift of the taps by the average DAC charge that the running loop draws, so the 0.5 mV aim is not shown to be met.
    * - R6
      - chep_post could not see the analog reset or the range guard.
      - high
@@ -54,17 +54,17 @@ First review
      - The comparator offset budget was read as a pair coefficient.
      - high
      - Input devices sized for 6 mV from 2 sigma_VT / sqrt(WL).
-     - Comparator bench over 50 mismatch samples: sigma 5.42 and 4.61 mV (sign-off run A). The 4 mV stretch is missed.
+     - Comparator bench over 50 mismatch samples: sigma 5.48 and 4.65 mV (sign-off run C). The 4 mV stretch is missed.
    * - R9
      - CI time did not close.
      - high
      - The 200-period loop runs at the typical corner only. The every-corner rows come from the startup bench.
-     - Run times of every bench are recorded in the verification notes. The whole sign-off with -j 8 is estimated near 90 minutes, and with -j 2 past two hours, so the 30-minute aim is missed.
+     - Run times of every bench are recorded in the verification notes. The whole sign-off took 78 minutes of benches on eight cores (sign-off run C); on two cores it would run past two hours, so the 30-minute aim is missed.
    * - R10
      - The loopgain bench has no DC operating point, and a bisection measure listed in may_fail can take the wrong branch.
      - high
      - Bias from the sampling phase held by bench-only 1 GOhm paths, a transient operating point fails the bench, and each bisection step decides from a measure that cannot fail.
-     - Loopgain bench prints the operating-point and transient common modes, 0.0 to 14.4 mV apart (sign-off run A), and runs optran so that no transient operating point is taken. Comparator bench decides each step from q at the last point of a run.
+     - Loopgain bench prints the operating-point and transient common modes, 0.0 to 14.4 mV apart (sign-off run C), and runs optran so that no transient operating point is taken. Comparator bench decides each step from q at the last point of a run.
    * - R11
      - No bench drives the loop past the range, so a range guard with a wiring slip passes.
      - medium

@@ -35,7 +35,7 @@ The figure scripts (scripts/stage_figures.tcl and scripts/loop_figures.tcl) read
 CPU time
 --------
 
-Wall-clock times of single runs in sign-off run A (see the README), with eight runs sharing eight cores, one ngspice thread each:
+Wall-clock times of single runs in sign-off run C (see the README), with up to eight runs sharing eight cores, one ngspice thread each:
 
 .. list-table::
    :header-rows: 1
@@ -45,21 +45,21 @@ Wall-clock times of single runs in sign-off run A (see the README), with eight r
      - Time of one run
    * - stage
      - 4 corners and 20 mismatch samples at tt
-     - 5.0 to 5.6 minutes
+     - 3.3 to 4.2 minutes
    * - comparator
      - 50 mismatch samples at tt
-     - 16 s
+     - 14 to 17 s
    * - loopgain
      - 4 corners
-     - 9 s
+     - 6 to 9 s
    * - startup
      - 4 corners
-     - 33 minutes for the shorted start alone (9.05 us at reltol 1e-4); the four other starts add 18.75 us
+     - 57 to 65 minutes for the five starts (29.05 us at reltol 3e-4)
    * - loop
      - tt
-     - not finished when this page was written; 25.65 us at about 3.6 minutes a microsecond is about 92 minutes at reltol 1e-4
+     - 58 minutes (25.65 us at reltol 3e-4)
 
-At reltol 1e-4 the startup and loop benches alone would keep a sign-off near two hours, so both now run at reltol 3e-4, about 70% of that time. The whole sign-off is then expected near 90 to 100 minutes on 8 cores: about 18 minutes of stage, comparator and loopgain runs, then the startup and loop runs side by side. On 2 cores the short benches take about four times as long, which puts a sign-off past two hours. The time of the whole run with the 3e-4 setting has not been measured yet.
+The stage, comparator and loopgain runs took the first 13 minutes, then the startup and loop runs ran side by side, so the benches of run C took 78 minutes on 8 cores. On 2 cores the short benches take about four times as long, which puts a sign-off past two hours. At reltol 1e-4 (sign-off run A, an earlier tree) the shorted start alone took 33 minutes for 9.05 us.
 
 The block benches, run on their own outside the sign-off, took: logic_cells 2 s, level_shifter 2 s, stage_logic 9 to 10 s and sequencer 55 to 78 s of CPU a corner.
 

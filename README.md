@@ -39,28 +39,28 @@ A raw bit is 1 when either comparator of the deciding stage trips. At 8 MHz the 
 
 ## Results
 
-Every figure below comes from the schematic (transistors, estimated wire loads, no layout yet). The run column names the command that made it.
+Every figure below comes from the schematic (transistors, estimated wire loads, no layout yet). The run column names the run that made it.
 
 | row | limit | result | corners | source | run |
 |---|---|---|---|---|---|
-| stage_slope | 1.90 to 1.97 | 1.916 to 1.950, lowest on the upper branch at ss_2v7_125 | all four | schematic | sign-off run A, stage bench |
-| stage_slope_mismatch | 1.90 to 1.97 in every sample | 1.941 to 1.951 over 20 samples | tt | schematic | sign-off run A, stage bench |
-| comparator_offset_high | sigma at most 8 mV | 5.42 mV over 50 samples, mean 0.84 mV | tt | schematic | sign-off run A, comparator bench |
-| comparator_offset_low | sigma at most 8 mV | 4.61 mV over 50 samples, mean -0.85 mV | tt | schematic | sign-off run A, comparator bench |
-| comparator offset, stretch | sigma at most 4 mV | not met (5.42 and 4.61 mV) | tt | schematic | sign-off run A, comparator bench |
-| phase_margin | at least 60 deg | 88.3 to 97.1 deg | all four | schematic | sign-off run A, loopgain bench |
-| cm_phase_margin | at least 45 deg | 99.2 to 101.9 deg | all four | schematic | sign-off run A, loopgain bench |
-| startup | at most 20 periods | 3.73 shorted, 3.01 positive rail, 3.99 negative rail | all four | schematic | sign-off run A, startup bench, first three starts |
-| free_run_decisions | at least 3 | 3 | all four | schematic | sign-off run A, startup bench, first three starts |
-| free_run_peak_state | at most 1.1 | 0.913 to 0.987 | all four | schematic | sign-off run A, startup bench, first three starts |
-| core_bit_errors | 0 | 0 | all four | schematic | sign-off run A, startup bench, first three starts |
-| supply_current | at most 1.0 mA | 0.621 mA | tt | schematic | loop run B |
-| loop_raw_ones | 0.35 to 0.65 | 0.515 of 400 bits | tt | schematic | loop run B |
+| stage_slope | 1.90 to 1.97 | 1.916 to 1.951, lowest on the upper branch at ss_2v7_125 | all four | schematic | sign-off run C, stage bench |
+| stage_slope_mismatch | 1.90 to 1.97 in every sample | 1.942 to 1.950 over 20 samples | tt | schematic | sign-off run C, stage bench |
+| comparator_offset_high | sigma at most 8 mV | 5.48 mV over 50 samples, mean 0.84 mV | tt | schematic | sign-off run C, comparator bench |
+| comparator_offset_low | sigma at most 8 mV | 4.65 mV over 50 samples, mean -0.85 mV | tt | schematic | sign-off run C, comparator bench |
+| comparator offset, stretch | sigma at most 4 mV | not met (5.48 and 4.65 mV) | tt | schematic | sign-off run C, comparator bench |
+| phase_margin | at least 60 deg | 88.3 to 97.1 deg | all four | schematic | sign-off run C, loopgain bench |
+| cm_phase_margin | at least 45 deg | 99.2 to 101.9 deg | all four | schematic | sign-off run C, loopgain bench |
+| startup | at most 20 periods | 3.73 shorted, 3.01 positive rail, 3.99 negative rail, 3.21 common-mode rail | all four | schematic | sign-off run C, startup bench |
+| free_run_decisions | at least 3 | 3 in every start, within 5.5 to 24.5 closed-loop periods | all four | schematic | sign-off run C, startup bench |
+| free_run_peak_state | at most 1.1 | 0.935 to 0.999 | all four | schematic | sign-off run C, startup bench |
+| core_bit_errors | 0 | 0 | all four | schematic | sign-off run C, startup bench |
+| supply_current | at most 1.0 mA | 0.622 mA | tt | schematic | sign-off run C, loop bench |
+| loop_raw_ones | 0.35 to 0.65 | 0.500 of 400 bits | tt | schematic | sign-off run C, loop bench |
 | model_rms_error, xor4_ones, raw_ones_stretch | | not built yet | | model | |
 | logic_failures, logic_unknown_outputs, logic_checked_bits | | not built yet | | | |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not built yet | | | |
 
-Sign-off run A is `bash .ci/run` on a clean clone of this tree's sign-off configuration (commit "Ramp the supplies at power-up and release rst after the bias line has settled", reltol 1e-4). The start-up figures above are its shorted and differential-rail starts at each corner (the common-mode rail start at ss_2v7_125, the only one finished, gave 3.21 periods, 3 decisions and a peak state of 0.978), recomputed from the run's waveforms by the current scripts/loop_figures.tcl. The other starts and the loop bench of that run had not finished when this page was written. Since run A the startup and loop benches run at reltol 3e-4 instead of 1e-4, every start runs about 30 periods past loop closure, and the start beyond the range is forced by bench switches after a normal start, so the next sign-off run is the first of the benches as they now stand. Loop run B is `signoff sim signoff/chep.toml loop --corner tt` on the same circuit with the earlier bench settings (reltol 1e-3, supplies stepped at power-up, release 100 ns after power-up). The sign-off writes every figure of a run to build/signoff/chep/spec/table.md.
+Sign-off run C is `bash .ci/run` with an empty HOME on a clean clone of the commit "Hold the comparators precharged while the external reset is high, and the fixture's capture flops in reset with the source", on eight cores; it ended SIGNOFF OPEN, with only the pending rows below failing, after 78 minutes of benches. Its startup bench ran all five starts at every corner: shorted, both differential rails, the common-mode rail and the start driven beyond the range. In the last of these the guard fired once and the loop showed all three decisions again 3.9 to 4.4 periods after the guard event. The output common mode one period after release was 12.4 to 26.5 mV off over all starts (aim 10 mV, see doc/design_review.rst). The sign-off writes every figure of a run to build/signoff/chep/spec/table.md.
 
 Rows that are not met at every corner, and every part that is not built yet, stand in [signoff/pending](signoff/pending) with their reason.
 
