@@ -52,7 +52,7 @@ Time step too small at power-up
    At reltol=1e-4 the loop bench stopped at 10 ps, when every supply stepped to its full value with all nodes at 0 V. The supplies now ramp in 20 ns, the phases start one period later, and rst is released no earlier than 400 ns after power-up, so that the bias line (10 uA into about 1.3 pF) has settled.
 
 Time step too small while the latches powered up
-   The sign-off run on a clean clone stopped the ss_2v7_m40 start at 12.4 ns, with the supply at about 1.6 V, with "timestep too small, trouble with node ibias". The same deck ran through on the development machine, so the failure depends on the last bits of the arithmetic. Rerunning the first 30 ns at ss_2v7_m40 with reltol between 2.6e-4 and 3.4e-4 and supply ramps of 18.5 to 21.5 ns stopped 4 of 280 power-ups between 11.4 and 13.0 ns. Listing the nodes that moved most in the last steps showed all four StrongARM cores deciding together with no input difference, because the comparator clock is the inverted sampling phase and is high while both phases are still low. Node ibias is only the first node in the list that failed to converge. The comparator clock is now NOR(phs, hold), where hold is the external rst, so the comparators stay precharged until the system releases its reset. It is not rst_s: the internal reset also covers a range-guard restart, and comparators held through it would keep the decisions that fired the guard. With the gated clock 1 of 280 power-ups still stopped, at 21.7 ns, and there the nodes that moved were the bench's capture flops, whose reset was tied off. The fixture now holds them in reset with the source, as a core does with its register. With both changes, 216 power-ups over the same spread of reltol and ramps ran through 30 ns, and starts released mid-ph1, 1.5 ns before and after a ph2 fall and mid-ph2 released rst_s on the first ph2 fall after rst with no guard event (ss_2v7_m40, 1.3 us each).
+   The sign-off run on a clean clone stopped the ss_2v7_m40 start at 12.4 ns, with the supply at about 1.6 V, with "timestep too small, trouble with node ibias". The same deck ran through on the development machine, so the failure depends on the last bits of the arithmetic. Rerunning the first 30 ns at ss_2v7_m40 with reltol between 2.6e-4 and 3.4e-4 and supply ramps of 18.5 to 21.5 ns stopped 4 of 280 power-ups between 11.4 and 13.0 ns. Listing the nodes that moved most in the last steps showed all four StrongARM cores deciding together with no input difference, because the comparator clock is the inverted sampling phase and is high while both phases are still low. Node ibias is only the first node in the list that failed to converge. The comparator clock is now NOR(phs, hold), where hold is the external rst, so the comparators stay precharged until the system releases its reset. A first try gated the clock with rst_s instead. The output latches then kept their power-up state with both comparators set, the range guard read that as a pair of outer decisions and held the internal reset, and rst_s never fell in a 1 us run at ss_2v7_m40. The internal reset also covers a range-guard restart, so comparators held through it would keep the decisions that fired the guard. With the gated clock 1 of 280 power-ups still stopped, at 21.7 ns, and there the nodes that moved were the bench's capture flops, whose reset was tied off. The fixture now holds them in reset with the source, as a core does with its register. With both changes, 216 power-ups over the same spread of reltol and ramps ran through 30 ns, and starts released mid-ph1, 1.5 ns before and after a ph2 fall and mid-ph2 released rst_s on the first ph2 fall after rst with no guard event (ss_2v7_m40, 1.3 us each).
 
 Start beyond the range lost its state at power-up
    The start beyond the range set the stage outputs and a running sequencer with .ic at time zero. Once the supplies ramp from 0 V, nothing holds those nodes until the supply is up, so the start could not be relied on to begin beyond the range (found by reading the deck, not by a failing run). The state is now forced onto stage B's outputs by bench-only switches for one sampling phase of stage A, twelve periods after a normal start.
