@@ -103,7 +103,7 @@ proc loop::startup {run} {
 
         # Judge the closed loop after the last start, so that a run driven beyond the range on
         # purpose is judged once the guard has brought it back
-        set base [lindex [lmap time [waves::crossings $table rsts $half fall] {expr {$time >= $sequence ? $time : [continue]}}] end]
+        set base [lindex [waves::crossings $table rsts $half fall] end]
         set closed [expr {$base + 3 * $period}]
         set done [all_three $run $closed]
         dict set figures free_run_periods [expr {$done eq "" ? $failed : ($done - $closed) / $period}]
@@ -144,12 +144,12 @@ proc loop::startup {run} {
     }
 
     # Count guard events after the start
-    set events [expr {$sequence eq "" ? 0 : [llength [later [waves::crossings $table rsts $half rise] $sequence]]}]
-    dict set figures guard_events $events
+    set guards [expr {$sequence eq "" ? "" : [later [waves::crossings $table rsts $half rise] $sequence]}]
+    dict set figures guard_events [llength $guards]
 
     # Time the recovery from the first guard event until both stages show all three decisions
-    if {$events} {
-        set fired [lindex [later [waves::crossings $table rsts $half rise] $sequence] 0]
+    if {[llength $guards]} {
+        set fired [lindex $guards 0]
         set restarts [later [waves::crossings $table rsts $half fall] $fired]
         set done [expr {[llength $restarts] ? [all_three $run [lindex $restarts 0]] : ""}]
         dict set figures guard_recovery_periods [expr {$done eq "" ? $failed : ($done - $fired) / $period}]
