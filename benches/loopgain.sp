@@ -1,49 +1,7 @@
 * CHEP OTA loop gain
 
-* capacitor arrays, one instance per unit
-.subckt cs_units top bottom
-xc1 top bottom cap_cmim w=4u l=4u m=1
-xc2 top bottom cap_cmim w=4u l=4u m=1
-xc3 top bottom cap_cmim w=4u l=4u m=1
-xc4 top bottom cap_cmim w=4u l=4u m=1
-xc5 top bottom cap_cmim w=4u l=4u m=1
-xc6 top bottom cap_cmim w=4u l=4u m=1
-xc7 top bottom cap_cmim w=4u l=4u m=1
-xc8 top bottom cap_cmim w=4u l=4u m=1
-xc9 top bottom cap_cmim w=4u l=4u m=1
-xc10 top bottom cap_cmim w=4u l=4u m=1
-xc11 top bottom cap_cmim w=4u l=4u m=1
-xc12 top bottom cap_cmim w=4u l=4u m=1
-xc13 top bottom cap_cmim w=4u l=4u m=1
-xc14 top bottom cap_cmim w=4u l=4u m=1
-xc15 top bottom cap_cmim w=4u l=4u m=1
-xc16 top bottom cap_cmim w=4u l=4u m=1
-xc17 top bottom cap_cmim w=4u l=4u m=1
-xc18 top bottom cap_cmim w=4u l=4u m=1
-xc19 top bottom cap_cmim w=4u l=4u m=1
-.ends cs_units
-.subckt cf_units top bottom
-xc1 top bottom cap_cmim w=4u l=4u m=1
-xc2 top bottom cap_cmim w=4u l=4u m=1
-xc3 top bottom cap_cmim w=4u l=4u m=1
-xc4 top bottom cap_cmim w=4u l=4u m=1
-xc5 top bottom cap_cmim w=4u l=4u m=1
-xc6 top bottom cap_cmim w=4u l=4u m=1
-xc7 top bottom cap_cmim w=4u l=4u m=1
-xc8 top bottom cap_cmim w=4u l=4u m=1
-xc9 top bottom cap_cmim w=4u l=4u m=1
-xc10 top bottom cap_cmim w=4u l=4u m=1
-xc11 top bottom cap_cmim w=4u l=4u m=1
-xc12 top bottom cap_cmim w=4u l=4u m=1
-xc13 top bottom cap_cmim w=4u l=4u m=1
-xc14 top bottom cap_cmim w=4u l=4u m=1
-xc15 top bottom cap_cmim w=4u l=4u m=1
-xc16 top bottom cap_cmim w=4u l=4u m=1
-xc17 top bottom cap_cmim w=4u l=4u m=1
-xc18 top bottom cap_cmim w=4u l=4u m=1
-xc19 top bottom cap_cmim w=4u l=4u m=1
-xc20 top bottom cap_cmim w=4u l=4u m=1
-.ends cf_units
+* the stage's own capacitor arrays and switches
+.include ../spice/sc_network.spice
 
 * supplies and bench bias
 vdd vdda 0 {vdd}
@@ -79,52 +37,22 @@ vinjm loadm outm dc 0 ac 0
 iinjp 0 loadp dc 0 ac 0
 iinjm 0 loadm dc 0 ac 0
 
-* own stage: Cs, Cf and their switches
-xcsp sump csp cs_units
-xcfp sump cfp cf_units
-xcsm summ csm cs_units
-xcfm summ cfm cf_units
-xbsp thp csp ph1 ph1b vdda vss tgate wn=12u wp=24u
-xbfp thp cfp ph1 ph1b vdda vss tgate wn=12u wp=24u
-xbsm thm csm ph1 ph1b vdda vss tgate wn=12u wp=24u
-xbfm thm cfm ph1 ph1b vdda vss tgate wn=12u wp=24u
-xtsp sump vcm ph1 ph1b vdda vss tgate wn=8u wp=16u
-xtsm summ vcm ph1 ph1b vdda vss tgate wn=8u wp=16u
-xtso loadp loadm ph1 ph1b vdda vss tgate wn=2u wp=4u
-xfap cfp loadp ph2 ph2b vdda vss tgate wn=8u wp=16u
-xfam cfm loadm ph2 ph2b vdda vss tgate wn=8u wp=16u
-xdzp vcm csp ph2 ph2b vdda vss tgate wn=4u wp=8u
-xdzm vcm csm ph2 ph2b vdda vss tgate wn=4u wp=8u
-xdpp dacp csp off on vdda vss tgate wn=4u wp=8u
-xdmp dacm csp off on vdda vss tgate wn=4u wp=8u
-xdpm dacm csm off on vdda vss tgate wn=4u wp=8u
-xdmm dacp csm off on vdda vss tgate wn=4u wp=8u
+* own stage in its amplify phase, sampled from the threshold taps, zero decision
+xnet sump summ thp thm csp csm cfp cfm loadp loadm vcm dacp dacm
++ ph1 ph1b ph1 ph1b ph2 ph2b off on ph2 ph2b off on vdda vss sc_network
 
 * estimated wiring of the output nets
 cwirep loadp vss 50f
 cwirem loadm vss 50f
 
-* next stage in its sampling phase: input select, comparators in reset, Cs and Cf
+* next stage in its sampling phase, comparators in reset. In its amplify phase its bottom plates
+* go to vcm and its outputs stand at vcm, as for a zero decision and a zero residue.
 xnselp loadp nxp on off vdda vss tgate wn=12u wp=24u
 xnselm loadm nxm on off vdda vss tgate wn=12u wp=24u
 xnhi vdda vss nxp nxm thp thm vss nqhi comparator
 xnlo vdda vss nxm nxp thp thm vss nqlo comparator
-xnbsp nxp ncsp ph2 ph2b vdda vss tgate wn=12u wp=24u
-xnbfp nxp ncfp ph2 ph2b vdda vss tgate wn=12u wp=24u
-xnbsm nxm ncsm ph2 ph2b vdda vss tgate wn=12u wp=24u
-xnbfm nxm ncfm ph2 ph2b vdda vss tgate wn=12u wp=24u
-xncsp nsump ncsp cs_units
-xncfp nsump ncfp cf_units
-xncsm nsumm ncsm cs_units
-xncfm nsumm ncfm cf_units
-xntsp nsump vcm ph2 ph2b vdda vss tgate wn=8u wp=16u
-xntsm nsumm vcm ph2 ph2b vdda vss tgate wn=8u wp=16u
-
-* next stage in its amplify phase: bottom plates to vcm, as for a zero decision and a zero residue
-xnasp ncsp vcm ph1 ph1b vdda vss tgate wn=4u wp=8u
-xnafp ncfp vcm ph1 ph1b vdda vss tgate wn=4u wp=8u
-xnasm ncsm vcm ph1 ph1b vdda vss tgate wn=4u wp=8u
-xnafm ncfm vcm ph1 ph1b vdda vss tgate wn=4u wp=8u
+xnnet nsump nsumm nxp nxm ncsp ncsm ncfp ncfm vcm vcm vcm dacp dacm
++ ph2 ph2b ph2 ph2b ph1 ph1b off on ph1 ph1b off on vdda vss sc_network
 rnsp nsump vcm 1g
 rnsm nsumm vcm 1g
 
