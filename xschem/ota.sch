@@ -64,28 +64,28 @@ C {lab_pin.sym} -480 150 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} -520 120 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} -480 120 0 1 {name=l32 lab=vss}
 T {vcasp: 5 uA in 4u/4u leaves about 0.4 V across M3 and M4} -680 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=1u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 20 -370 0 1 {name=l34 lab=foldp}
 C {lab_pin.sym} -20 -400 0 0 {name=l35 lab=ibias}
 C {lab_pin.sym} 20 -400 0 1 {name=l36 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M4 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M4 l=1u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 320 -370 0 1 {name=l38 lab=foldm}
 C {lab_pin.sym} 280 -400 0 0 {name=l39 lab=ibias}
 C {lab_pin.sym} 320 -400 0 1 {name=l40 lab=vdda}
-T {fold sources, 80 uA each: 8 times MB1} -40 -470 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=M5 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fold sources, 120 uA each: 12 times MB1, so that they still feed the whole tail current into one side while the pair slews} -40 -470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=M5 l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 1 {name=l41 lab=foldp}
 C {lab_pin.sym} 20 -230 0 1 {name=l42 lab=corep}
 C {lab_pin.sym} -20 -260 0 0 {name=l43 lab=vcasp}
 C {lab_pin.sym} 20 -260 0 1 {name=l44 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -260 0 0 {name=M6 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -260 0 0 {name=M6 l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -290 0 1 {name=l45 lab=foldm}
 C {lab_pin.sym} 320 -230 0 1 {name=l46 lab=corem}
 C {lab_pin.sym} 280 -260 0 0 {name=l47 lab=vcasp}
 C {lab_pin.sym} 320 -260 0 1 {name=l48 lab=vdda}
-T {PMOS cascodes, 40 uA: short and wide for a high fold pole} 420 -280 0 0 0.25 0.25 {}
+T {PMOS cascodes, 60 uA: short and wide for a high fold pole} 420 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M1 l=0.5u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l49 lab=foldp}
 C {lab_pin.sym} 20 -70 0 1 {name=l50 lab=tail}
@@ -96,35 +96,35 @@ C {lab_pin.sym} 320 -130 0 1 {name=l53 lab=foldm}
 C {lab_pin.sym} 320 -70 0 1 {name=l54 lab=tail}
 C {lab_pin.sym} 280 -100 0 0 {name=l55 lab=inm}
 C {lab_pin.sym} 320 -100 0 1 {name=l56 lab=vss}
-T {input pair, 40 uA each: NMOS for gm/Id (0.76 mS at 125 C), and the tail still keeps 0.5 V at 2.7 V and -40 C} 420 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 40 0 0 {name=M0 l=1u w=40u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair, 60 uA each: NMOS for gm/Id (1.09 mS at 125 C), and the tail still keeps 0.49 V at 2.7 V and -40 C} 420 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 40 0 0 {name=M0 l=1u w=60u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 10 0 1 {name=l57 lab=tail}
 C {lab_pin.sym} 170 70 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 130 40 0 0 {name=l59 lab=vbn}
 C {lab_pin.sym} 170 40 0 1 {name=l60 lab=vss}
-T {tail, 80 uA: 16 units, 0.45 V of room at vcm 1.15 V and -40 C} 420 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=M7 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail, 120 uA: 24 units, 0.46 V of room at vcm 1.15 V and -40 C. At 80 uA the outputs still slewed 20 ns into the amplify phase at ss_2v7_125.} 420 20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=M7 l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l61 lab=corep}
 C {lab_pin.sym} 20 210 0 1 {name=l62 lab=sinkp}
 C {lab_pin.sym} -20 180 0 0 {name=l63 lab=vcasn}
 C {lab_pin.sym} 20 180 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 180 0 0 {name=M8 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 180 0 0 {name=M8 l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 150 0 1 {name=l65 lab=corem}
 C {lab_pin.sym} 320 210 0 1 {name=l66 lab=sinkm}
 C {lab_pin.sym} 280 180 0 0 {name=l67 lab=vcasn}
 C {lab_pin.sym} 320 180 0 1 {name=l68 lab=vss}
-T {NMOS cascodes, 40 uA} 420 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=M10 l=1u w=20u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS cascodes, 60 uA: 1 um long for 2 dB more gain, the lower side set the output resistance at 0.5 um} 420 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=M10 l=1u w=30u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l69 lab=sinkp}
 C {lab_pin.sym} 20 350 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} -20 320 0 0 {name=l71 lab=cmfb}
 C {lab_pin.sym} 20 320 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 320 0 0 {name=M12 l=1u w=20u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 320 0 0 {name=M12 l=1u w=30u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l73 lab=sinkm}
 C {lab_pin.sym} 320 350 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 280 320 0 0 {name=l75 lab=cmfb}
 C {lab_pin.sym} 320 320 0 1 {name=l76 lab=vss}
-T {sinks, 40 uA each and all of it under CMFB: a unit mismatch of the masters then moves the output CM by only a few mV} -140 380 0 0 0.25 0.25 {}
+T {sinks, 60 uA each and all of it under CMFB: a unit mismatch of the masters then moves the output CM by only a few mV} -140 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=CSP1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -430 0 0 {name=l77 lab=cmfb}
 C {lab_pin.sym} 1000 -370 0 0 {name=l78 lab=scp}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1240 -370 0 0 {name=l90 lab=scp}
 C {sg13g2_pr/cap_cmim.sym} 1600 -400 0 0 {name=CSM4 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -430 0 0 {name=l91 lab=cmfb}
 C {lab_pin.sym} 1600 -370 0 0 {name=l92 lab=scm}
-T {sensing capacitors, 4 units a side against about 110 fF of sink gates} 980 -470 0 0 0.25 0.25 {}
+T {sensing capacitors, 4 units a side against about 165 fF of sink gates} 980 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -240 0 0 {name=CFP1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -270 0 0 {name=l93 lab=flyp_gate}
 C {lab_pin.sym} 1000 -210 0 0 {name=l94 lab=flyp_out}
