@@ -1,5 +1,6 @@
 * CHEP whole-loop fixture
 
+.include ../spice/sc_network.spice
 .include ../spice/stage.spice
 .include ../spice/chep.spice
 

@@ -3,13 +3,16 @@
 .include chep_fixture.inc
 
 * A reltol of 3e-4 ran through the start that stopped at 1e-3 with a time step too small, in 70%
-* of the CPU time that 1e-4 takes, which keeps the sign-off within its time.
-.option reltol=3e-4
-.param rstlevel={vdd} trel=350n
+* of the CPU time that 1e-4 takes. KLU halves the matrix time of this transient.
+.option reltol=3e-4 klu
+
+* rst held from power-up until the bias has settled, released mid-ph1
+.param rstlevel={vdd} trel=405n
 
 .control
-tran 1n 25.65u uic
-meas tran iavg avg i(vdd) from=2.75u to=25.5u
+tran 1n 25.7u 0 2n uic
+rusage totiter traniter tranpoints trancuriters time
+meas tran iavg avg i(vdd) from=2.8u to=25.55u
 let idd_ma = -1e3 * iavg
 echo "idd_ma = $&idd_ma"
 let ph1 = v(ph1)

@@ -1,6 +1,10 @@
 * CHEP stage map
 
+.include ../spice/sc_network.spice
 .include ../spice/stage.spice
+
+* KLU shortens the matrix time, and a reltol of 3e-4 moved no slope by more than 1e-4 against 1e-4.
+.option reltol=3e-4 klu
 
 * supplies and bench bias
 * The bias source has 10 MOhm of output resistance and the pin 1 pF of pad and routing. An ideal
@@ -47,7 +51,7 @@ rim inms inm 500
 .save v(ph1) v(ph2) v(inp) v(inm) v(ap) v(am) v(ahi) v(alo) v(dacp) v(dacm) v(vdda)
 
 .control
-tran 0.5n 2200n uic
+tran 0.5n 2200n 0 2n uic
 let xin = v(inp) - v(inm)
 let xa = v(ap) - v(am)
 let vref = v(dacp) - v(dacm)

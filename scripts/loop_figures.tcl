@@ -1,5 +1,6 @@
 # Figures of the whole-loop transients
 
+package require math::statistics
 source [file join [file dirname [info script]] waves.tcl]
 
 namespace eval loop {
@@ -77,6 +78,11 @@ proc loop::all_three {run after} {
     return ""
 }
 
+# Return the last fall of the stage reset, where the last start sequence begins
+proc loop::last_start {run} {
+    return [lindex [waves::crossings [dict get $run table] rsts [dict get $run half] fall] end]
+}
+
 # Return the start-up figures of one run
 proc loop::startup {run} {
     variable period
@@ -103,7 +109,7 @@ proc loop::startup {run} {
 
         # Judge the closed loop after the last start, so that a run driven beyond the range on
         # purpose is judged once the guard has brought it back
-        set base [lindex [waves::crossings $table rsts $half fall] end]
+        set base [last_start $run]
         set closed [expr {$base + 3 * $period}]
         set done [all_three $run $closed]
         dict set figures free_run_periods [expr {$done eq "" ? $failed : ($done - $closed) / $period}]
@@ -246,48 +252,67 @@ proc loop::tap_deviation {run} {
     return $worst
 }
 
-# Print the figures of the loop or start-up bench
-proc loop::main {mode files} {
-    if {![llength $files]} {
-        error "usage: tclsh scripts/loop_figures.tcl loop|startup FILE ..."
+# Return the differential tap errors of the closed loop at every latch instant and amplify end
+# The threshold difference thp - thm and the DAC difference dacp - dacm are read just before each
+# falling phase edge after the loop closes, against their levels at release. Their common modes are left
+# out, because only the differences move the map.
+proc loop::tap_differentials {run} {
+    variable period
+    variable lead
+    set table [dict get $run table]
+    set half [dict get $run half]
+    set origin [dict get $run origin]
+    if {$origin <= 0} {
+        error "loop: tap differentials need a release of rst, where the taps are quiet"
     }
-    switch -- $mode {
-        loop {
-            set run [analyse [waves::read [lindex $files 0]]]
-            lassign [raw_ones $run 200] ones bits
-            waves::figure raw_ones $ones
-            waves::figure raw_bits $bits
-            dict for {kind value} [tap_deviation $run] {
-                waves::figure tap_dev_${kind}_mv $value
+    set closed [expr {[last_start $run] + 3 * $period}]
+    set threshold_at_release [expr {[waves::at $table thp $origin] - [waves::at $table thm $origin]}]
+    set dac_at_release [expr {[waves::at $table dacp $origin] - [waves::at $table dacm $origin]}]
+    set thresholds {}
+    set dacs {}
+    set ratios {}
+    foreach clock {ph1 ph2} {
+        foreach edge [waves::crossings $table $clock $half fall] {
+            if {$edge <= $closed} {
+                continue
             }
-            dict for {name value} [startup $run] {
-                waves::figure $name $value
-            }
+            set time [expr {$edge - $lead}]
+            set threshold [expr {[waves::at $table thp $time] - [waves::at $table thm $time]}]
+            set dac [expr {[waves::at $table dacp $time] - [waves::at $table dacm $time]}]
+            lappend thresholds $threshold
+            lappend dacs $dac
+            lappend ratios [expr {$threshold / $dac}]
         }
-        startup {
-            set worst [dict create periods 0 free_run_periods 0 decisions 3 peak_state 0 bit_errors 0 guard_events 0 cm_error_mv 0]
-            foreach path $files {
-                set run [analyse [waves::read $path]]
-                set case [file rootname [file tail $path]]
-                set figures [startup $run]
-                dict for {name value} $figures {
-                    waves::figure ${name}_$case $value
-                }
-                foreach name {periods free_run_periods peak_state cm_error_mv} {
-                    dict set worst $name [expr {max([dict get $worst $name], [dict get $figures $name])}]
-                }
-                dict set worst decisions [expr {min([dict get $worst decisions], [dict get $figures decisions])}]
-                foreach name {bit_errors guard_events} {
-                    dict incr worst $name [dict get $figures $name]
-                }
-            }
-            dict for {name value} $worst {
-                waves::figure $name $value
-            }
+    }
+    if {[llength $ratios] < 3} {
+        error "loop: [llength $ratios] phase edges after loop closure are too few for tap differentials"
+    }
+    return [dict create \
+        tap_ratio [math::statistics::mean $ratios] \
+        tap_ratio_spread_ppm [expr {1e6 * [math::statistics::stdev $ratios]}] \
+        th_diff_shift_mv [expr {1e3 * ([math::statistics::mean $thresholds] - $threshold_at_release)}] \
+        th_diff_spread_mv [expr {1e3 * [math::statistics::stdev $thresholds]}] \
+        dac_diff_shift_mv [expr {1e3 * ([math::statistics::mean $dacs] - $dac_at_release)}] \
+        dac_diff_spread_mv [expr {1e3 * [math::statistics::stdev $dacs]}] \
+        tap_edges [llength $ratios]]
+}
+
+# Print the figures of the loop bench or of one start case
+proc loop::main {mode files} {
+    if {$mode ni {loop startup} || [llength $files] != 1} {
+        error "usage: tclsh scripts/loop_figures.tcl loop|startup FILE"
+    }
+    set run [analyse [waves::read [lindex $files 0]]]
+    if {$mode eq "loop"} {
+        lassign [raw_ones $run 200] ones bits
+        waves::figure raw_ones $ones
+        waves::figure raw_bits $bits
+        dict for {kind value} [tap_deviation $run] {
+            waves::figure tap_dev_${kind}_mv $value
         }
-        default {
-            error "loop: mode must be loop or startup"
-        }
+    }
+    dict for {name value} [dict merge [startup $run] [tap_differentials $run]] {
+        waves::figure $name $value
     }
 }
 

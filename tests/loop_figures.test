@@ -119,19 +119,41 @@ test ones-1 {raw ones count the captured bits} -body {
     list [format %.4f $ones] $bits
 } -result [list [format %.4f [expr {11.0 / 20}]] 20]
 
-test worst-1 {start-up mode keeps the worst of every case, in either order} -body {
-    set slow [dict replace $sequence -bdecisions {0 0 1 0 0 1 -1 0 1 0 0}]
-    synthetic::write [synthetic::loop {*}$sequence] [file join [temporaryDirectory] fast.txt]
-    synthetic::write [synthetic::loop {*}$slow] [file join [temporaryDirectory] slow.txt]
-    set result {}
-    foreach order {{fast slow} {slow fast}} {
-        set files [lmap name $order {file join [temporaryDirectory] $name.txt}]
-        set text [exec tclsh [file join $here .. scripts loop_figures.tcl] startup {*}$files]
-        regexp -line {^periods = (\S+)$} $text -> periods
-        lappend result [format %.3f $periods]
-    }
-    set result
-} -result [list [format %.3f [expr {(872e-9 - 100e-9) / 125e-9}]] [format %.3f [expr {(872e-9 - 100e-9) / 125e-9}]]]
+test single-1 {start-up mode prints the figures of its one start} -body {
+    synthetic::write [synthetic::loop {*}$sequence] [file join [temporaryDirectory] start.txt]
+    set text [exec tclsh [file join $here .. scripts loop_figures.tcl] startup [file join [temporaryDirectory] start.txt]]
+    regexp -line {^periods = (\S+)$} $text -> periods
+    regexp -line {^tap_ratio = (\S+)$} $text -> ratio
+    list [format %.3f $periods] [format %.4f $ratio]
+} -result [list [format %.3f [expr {(497e-9 - 100e-9) / 125e-9}]] 0.2500]
+
+test single-2 {two files are refused} -body {
+    set path [file join [temporaryDirectory] start.txt]
+    exec tclsh [file join $here .. scripts loop_figures.tcl] startup $path $path
+} -returnCodes error -match glob -result {*usage*}
+
+test differential-1 {a DAC difference 2 mV larger at every ph1 edge gives its shift, spread and ratio} -body {
+    set table [synthetic::loop {*}$sequence -periods 40]
+    dict set table dacp [lmap time [dict get $table time] {
+        expr {fmod($time, 125e-9) < 60e-9 ? 1.702 : 1.7}}]
+    set figures [loop::tap_differentials [loop::analyse $table]]
+    set edges [dict get $figures tap_edges]
+    set spread [expr {2.0 / 2 * sqrt(double($edges) / ($edges - 1))}]
+    list [format %.3f [dict get $figures dac_diff_shift_mv]] \
+        [expr {abs([dict get $figures dac_diff_spread_mv] - $spread) < 0.05}] \
+        [format %.3f [dict get $figures th_diff_spread_mv]] \
+        [format %.5f [dict get $figures tap_ratio]]
+} -result [list 1.000 1 0.000 [format %.5f [expr {(0.25 / 1.0 + 0.25 / 1.002) / 2}]]]
+
+test differential-2 {a threshold difference half as large halves the ratio} -body {
+    set table [synthetic::loop {*}$sequence -periods 40]
+    dict set table thm [lmap value [dict get $table thm] {expr {$value + 0.125}}]
+    format %.4f [dict get [loop::tap_differentials [loop::analyse $table]] tap_ratio]
+} -result 0.1250
+
+test differential-3 {a run that ends at loop closure has too few edges} -body {
+    loop::tap_differentials [loop::analyse [synthetic::loop {*}$sequence -periods 5]]
+} -returnCodes error -match glob -result {*too few*}
 
 test input-4 {a run cut short, whose supply drops to zero, fails} -body {
     set table [synthetic::loop {*}$sequence]
@@ -158,6 +180,5 @@ test input-3 {a truncated line fails} -body {
     exec tclsh [file join $here .. scripts loop_figures.tcl] loop [file join $here cases truncated_loop.txt]
 } -returnCodes error -match glob -result {*fields*}
 
-removeFile fast.txt
-removeFile slow.txt
+removeFile start.txt
 cleanupTests
