@@ -21,6 +21,9 @@ Reset pushed current into vcm
 Operating point singular on the first Newton step
    The rppd ladder gives a singular matrix from an all-zero start. The loopgain bench gives the ladder taps starting values with .nodeset.
 
+Upper-branch slope of 1.916 at ss_2v7_125
+   The first point of the upper branch was still moving 11 mV in the last 10 ns of the amplify phase. The OTA slewed at 40 uA a side into about 2 pF, and after the kicks at the start of the amplify phase (the next stage's bottom plates, the charge sharing onto Cf and the DAC step) its output started up to 0.5 V from its target and slewed for about 20 ns of the 47 ns phase. The DC loop gain (60.9 dB) cost only about 0.002 of slope, and the bottom plates were within 0.3 mV of their targets, so neither the gain nor the switches were the limit. The tail and the fold sources now carry 120 uA each, 1.5 times as much, with the cascodes and sinks scaled to match, and the NMOS cascodes are 1 um long for 2 dB more gain. The lowest slope of the stage bench at ss_2v7_125 rose to 1.943 (schematic copies of the stage bench). An output short held until the feedback switch closes did not help, because the kick arrives at the same edge.
+
 Logic
 -----
 
@@ -56,6 +59,15 @@ Time step too small while the latches powered up
 
 Start beyond the range lost its state at power-up
    The start beyond the range set the stage outputs and a running sequencer with .ic at time zero. Once the supplies ramp from 0 V, nothing holds those nodes until the supply is up, so the start could not be relied on to begin beyond the range (found by reading the deck, not by a failing run). The state is now forced onto stage B's outputs by bench-only switches for one sampling phase of stage A, twelve periods after a normal start.
+
+Ladder droop at the end of the amplify phase
+   At ss_2v7_125 Vref sat 2.3 to 3.6 mV below its resting value at the end of the amplify phase, and the shortfall grew with the DAC kick, which cost about 0.006 of slope on the outer branches. The DAC charge settles through the string, whose middle tap also carries the sampling network of the next stage. The ladder now runs at 200 uA with 625 Ohm segments, which halved the variation across a branch.
+
+Tap differences that follow the decisions
+   The loop's thp - thm and dacp - dacm varied by 0.26 and 1.04 mV (standard deviation) from decision to decision at tt with the 150 uA ladder (start case 1, first 2.5 us), while their ratio stayed at 0.25 within 2.5 ppm. The whole string scales together, so its current follows the DAC charge drawn at the top tap. The gate of the ladder's PMOS mirror moved with it (correlation -0.99), but a 1 pF capacitor from that gate to vdda changed the DAC spread only to 1.02 mV, so the gate is not the slow node and the capacitor was not kept. With the 200 uA ladder the DAC spread is under 1 mV (start runs on the schematic stage: 0.53 mV at ff_3v6_m40 case 2, 0.97 mV at ss_2v7_m40 case 3, 1.00 mV at ss_2v7_125 case 5). The sign-off figures are in the verification notes.
+
+Cheaper load in the stage bench converged poorly
+   A stage bench whose next stage was only its input network (input select, comparators, Cs, Cf and switches, phases from the bench) took 7.4 Newton iterations a time point instead of 3.7 and about three times the CPU time, and moved slope_hi by 0.002. The stage bench keeps the whole next stage as its load.
 
 Comparator
 ----------

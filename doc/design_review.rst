@@ -93,3 +93,76 @@ Second review
      - high
      - One sequencer for both stages. The stages leave reset together on a falling edge of ph2, so stage A always gets a full first sample, and stage B's selects are copied on the falling edge of ph1.
      - Startup bench releases rst mid-ph1 (short), 1.5 ns before ph2 falls (rail_p), 1.5 ns after ph2 falls (rail_n) and mid-ph2 (rail_cm). The sequencer bench releases rst 30 ns and 0.3 ns before and 0.5 ns after a falling edge of ph2, and mid-ph1.
+
+Review of the revised plan
+--------------------------
+
+The Verification and Layout sections of the plan were rewritten after the whole loop first ran on transistors, with measured run times, and read again by a reviewer who had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - D1
+     - A circuit fault patched into spice/stage.spice never reaches the benches once the stage is drawn, because every bench then simulates the extraction of the layout.
+     - high
+     - Each fault is planted where its bench simulates it. The comparator fault is a patch of the comparator schematic, which the comparator bench reads directly. The Cs fault is a patch of the layout script. The threshold-tap fault comes with the model.
+     - The faults check of both sign-off runs. Each fault was first run on a copy of the tree, with the figures listed in the verification notes.
+   * - D2
+     - CI does not close. The measured rates give 410 to 480 CPU-minutes, and two cores take far more than CI's 120 minutes.
+     - high
+     - The startup bench makes one start a run, so that its twenty runs go side by side. The long transients use KLU and a 2 ns step limit, and the stage bench reltol 3e-4. The loop bench is listed first, so that the longest run starts first.
+     - CPU time per bench, summed CPU and wall time of the last CI run in the verification notes.
+   * - D3
+     - The summing-node budget ignored coupling, which changes the capacitor ratio directly (about 0.004 of slope per fF to its own output).
+     - high
+     - Coupling is budgeted apart from capacitance to ground. `make pex` prints each summing node's capacitance to ground and its coupling to both outputs and to the other side's plates beside the extracted slope.
+     - `make pex` and the row stage_slope_extracted at every corner.
+   * - D4
+     - signoff/stage.toml cannot pass with the stage bench as built, because the bench instantiates the undrawn bias and ladder.
+     - high
+     - signoff/stage.toml lists only the stage. The bench's other leaves (bias, ladder, tgate, comparator) come in through its own netlist include as plain netlists, not as listed cells.
+     - `signoff run signoff/stage.toml` whole in CI.
+   * - D5
+     - 4e6 raw bits do not leave 1e6 bits after the start sequence and the four-word discard.
+     - medium
+     - The stream runs until 1e6 post-processed bits have been kept.
+     - Pending with the model.
+
+Circuit review of the landed loop
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - C1
+     - The loop bench's tap deviations (44.6 and 44.1 mV) mix the common-mode shift of the ladder with the differential errors that move the map, so the 0.5 mV threshold aim of R5 is neither met nor shown missed.
+     - medium
+     - The loop and startup benches print, just before every falling phase edge of the closed loop, the ratio of thp - thm to dacp - dacm with its spread, and the shift from release and the spread of each difference.
+     - C1_STATUS
+   * - C2
+     - The loop bench released rst at 350 ns, earlier than the README asks, and its common-mode error after release came from that.
+     - low
+     - The loop bench releases rst at 405 ns, mid-ph1, as start case 1 does, and prints cm_error_mv like every start case.
+     - C2_STATUS
+   * - C3
+     - The loopgain bench typed the stage's Cs and Cf arrays and switch sizes a second time, so it would not follow a change of the stage.
+     - low
+     - spice/sc_network.spice holds the arrays and their bottom-plate, summing-node, output-short, feedback and DAC switches. The stage, the loopgain bench (for its own stage and for the next stage's input network) and the drawn stage's schematic all use it.
+     - Loopgain bench at tt on the shared subcircuit: 90.6 and 99.6 deg, against 88.3 to 97.1 and 99.2 to 101.9 deg over the corners in sign-off run C.
+   * - C4
+     - CI took 78 minutes of benches on eight cores before the layout, model, logic and flow were added.
+     - high
+     - As D2.
+     - As D2.

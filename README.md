@@ -66,7 +66,7 @@ Rows that are not met at every corner, and every part that is not built yet, sta
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), ngspice 45, xschem, Tcl 8.6 with tcltest, GNU make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), ngspice 45, xschem, Magic, netgen, KLayout with its Python module under `$PYTHON_EXE`, Tcl 8.6 with tcltest and tcllib, GNU make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up and checking on a fresh machine:
 
@@ -80,9 +80,12 @@ Other targets:
 | command | what it does |
 |---|---|
 | `make stage CORNER=NAME` | one stage with the real ladder and a loaded next stage, slope and offset of each branch |
-| `make comparator`, `make loopgain`, `make startup` | the other benches of the sign-off, one corner |
-| `make signoff` | the whole sign-off, every bench at every corner and mismatch sample (about an hour on 8 cores) |
-| `make layout`, `make pex`, `make stream`, `make datasheet` | not built yet, they stop with an error |
+| `make comparator`, `make loopgain`, `make startup` | the other benches of the sign-off, one corner (`make startup` runs all five start cases) |
+| `make layout` | draws the stage with layout/stage.tcl in Magic and runs DRC (the kit's KLayout deck) and LVS (Magic and netgen) through signoff |
+| `make pex CORNER=NAME` | extracts the drawn stage (capacitance only), runs the stage bench on it and prints each summing node's capacitance to ground and coupling to the outputs and the other side's plates |
+| `make crossings` | runs each block's bench once at the four crossings of the ranges, outside the sign-off |
+| `make signoff` | the whole sign-off of the drawn stage and of the whole design, every bench at every corner and mismatch sample |
+| `make stream`, `make datasheet` | not built yet, they stop with an error |
 
 ## Ports of chep
 
@@ -105,7 +108,8 @@ While rst is high the stages are parked and their comparators stay precharged, s
 | folder | content |
 |---|---|
 | xschem | leaf cells: ota, comparator, tgate, stage_logic, sequencer, ladder, bias, level_shifter and the hv gates |
-| spice | the hand-written levels above them, stage and chep |
+| spice | the hand-written levels above them: sc_network (Cs, Cf and their switches), stage and chep |
+| layout | the Magic script that draws the stage, with the OTA and comparator cells it places |
 | benches | ngspice decks of the sign-off and of the blocks |
 | scripts | netlisting and the figures taken from bench waveforms (Tcl) |
 | tests | tcltest suites, with their inputs in tests/cases |
