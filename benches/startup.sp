@@ -14,7 +14,7 @@
 .param vcm0=1.2
 .param rstlevel={vdd}
 .param trel={case == 1 || case == 5 ? 405n : case == 2 ? 495n : case == 3 ? 498n : 470n}
-.param tstop={case == 3 ? 4.875u : case == 5 ? 5.25u : 4.75u}
+.param tstop={case == 3 ? 4.875u : case == 5 ? 5.75u : 4.75u}
 .param icap={case == 2 || case == 4 ? vdd : case == 3 ? 0 : vcm0}
 .param icam={case == 3 || case == 4 ? vdd : case == 2 ? 0 : vcm0}
 .csparam tstop={tstop}

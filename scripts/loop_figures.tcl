@@ -177,11 +177,15 @@ proc loop::bit_errors {run} {
     set end [dict get $run end]
     set half [dict get $run half]
     set core [dict get $run core]
+    set origin [dict get $run origin]
     set errors 0
+
+    # Skip the latch states held while rst is high, because the core holds its register in reset
+    # with the source and discards those bits
     foreach item [dict get $run decisions] {
         lassign $item time stage value
         set read [expr {$time + $period - 5e-9}]
-        if {$time < $period || $read > $end} {
+        if {$time < $period || $time <= $origin || $read > $end} {
             continue
         }
         set bit [expr {[waves::at $table q$stage $read] > $core}]

@@ -69,6 +69,16 @@ test bits-2 {one flipped core bit of each stage is counted} -body {
     list [dict get $a bit_errors] [dict get $b bit_errors]
 } -result {1 2}
 
+test bits-4 {a power-up latch state before the release is no bit error, the same state after it is} -body {
+    set table [synthetic::loop {*}[dict replace $sequence -release 250e-9 -start 372e-9]]
+    set times [dict get $table time]
+    set held [lmap time $times value [dict get $table blo] {expr {$time > 235e-9 && $time < 330e-9 ? 3.3 : $value}}]
+    dict set table blo $held
+    set before [dict get [loop::startup [loop::analyse $table]] bit_errors]
+    dict set table blo [lmap time $times value $held {expr {$time > 610e-9 && $time < 700e-9 ? 3.3 : $value}}]
+    list $before [dict get [loop::startup [loop::analyse $table]] bit_errors]
+} -result {0 1}
+
 test bits-3 {a run flag high during reset is an error} -body {
     set figures [loop::startup [loop::analyse [synthetic::loop {*}$sequence -runfrom 0 -release 400e-9]]]
     expr {[dict get $figures bit_errors] > 0}
