@@ -10,7 +10,7 @@
 * 5 beyond the range after a normal start
 * Each release point sits at its own place in the period: mid-ph1, 1.5 ns before and after a falling
 * edge of ph2, and mid-ph2. Every run stops about 31 periods after the loop closes, and case 5 about
-* 31 periods after its guard event.
+* 31 periods after the loop closes again behind its guard event.
 .param vcm0=1.2
 .param rstlevel={vdd}
 .param trel={case == 1 || case == 5 ? 405n : case == 2 ? 495n : case == 3 ? 498n : 470n}

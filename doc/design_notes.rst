@@ -83,3 +83,30 @@ Latch memory
 
 Time step too small in the bisection
    One search step about 1.8 mV from the trip point stopped at ff_3v6_m40 with the project-wide reltol of 1e-3. The comparator deck sets reltol=1e-4 itself.
+
+Layout
+------
+
+Multi-finger devices with a drain finger open
+   The kit's generator labels only two source and drain columns of a multi-finger device, so LVS found one drain finger unconnected. The cell script now finds the columns from the diffusion contacts and joins them alternately as drain and source. The generator's w is the width of one finger, so the script passes w divided by the finger count; passing the total width drew every device twice as wide.
+
+Guard rings too close to the gate
+   With the generator's defaults the ring came close enough to the gate end for pSD.i and pSD.j errors, and dropping the lower gate contact moved it closer still (63 errors). The cells set the ring's distance to 0.9 um and keep both gate contacts, and the unused lower Metal2 pad is grown to the area rule. A ring drawn without contacts on its top side gave LU.d1 on a 22 um device, so every ring keeps its contacts.
+
+Narrow nMOS inside a guard ring
+   The 0.3 um nMOS of stage_logic's delay chains left their contact metal at 0.3 by 0.21 um inside the kit's ring (M1.d and M2.b). They are drawn without a ring, with their contact metal grown outwards, and each one is followed by a ringed nMOS, so that a substrate tie stays within the LU.b distance.
+
+Resistors missing in DRC and LVS
+   Magic streams the OTA's rppd without the EXTBlock layer, so the kit's decks saw no resistor. layout/extblock.py copies the resistor's pSD shape onto EXTBlock in every rppd cell after Magic writes the GDS.
+
+Comparator threshold moved by the wiring
+   The first extracted comparator tripped 11 to 19 mV off. Its threshold moves by about 5.5 mV per fF of imbalance between midn and midp or between outn and outp, and by a similar amount for about 8 fF between the signal and reference held gates. Each matched group now has equal wire lengths and track spans, which leaves 1.65 mV at tt on the extracted cell. Coupling from clkd to a held gate (17.6 fF), from qb to outp (21 fF) and from cmfb to corep (57 fF) is cut to 1.1 fF or less by grounded shields.
+
+OTA output common mode moved by the flying-capacitor wiring
+   100 to 120 fF of wiring on the CMFB flying-capacitor plates, against 75 fF of flying capacitance, moved the output common mode by 18.4 mV in the loopgain bench with the extracted OTA. The refresh and apply switches now sit under the flying capacitors, which leaves -6.8 mV.
+
+Long phase and decision wiring in the stage
+   The first extracted stage made no decisions and gave a middle-branch slope of about 2.05, because every net rose at the far left of the stage and the phase tracks ran 300 to 600 um with complementary pairs side by side. The risers now stand next to the logic row with the drivers at its right end, the comparators sit beside the input selects, complements are kept apart and the track pitch is 1.1 um.
+
+Extracted stage slope at the slow corners
+   The drawn stage misses its slope at ss_2v7_125 (upper branch about 1.5 to 1.6, middle about 1.8) and on the upper branch at ss_2v7_m40 (1.891), and meets it at tt and ff_3v6_m40, in `signoff run signoff/stage.toml`. Every branch keeps its expected number of points, so the comparators still classify the inputs. Waveforms of the extracted stage at ss_2v7_125, set beside the schematic's, show where the time goes. bs falls 18.4 ns after ts instead of 3.3 ns, and fa rises 23.0 ns after ph2 instead of 4.1 ns, so the amplify phase starts about 19 ns late. The next stage's bottom plates then land 6.4 ns after the feedback switch has closed, and ts rises 8.4 ns before fa falls. The summing nodes are still 10 to 26 mV apart at the end of the amplify phase, against under 0.4 mV in the schematic. The cause is the wiring on the internal nodes of stage_logic's two skewed delay chains (tsdb, tsd, phab, phad). Each reaches a track in the top channel through a strap that runs about 50 um beside the gate strap of its own device, which gives it 40 to 50 fF, 14 to 18 fF of that to the chain's own input or output. The chain devices are 0.3 um wide and sized for a few femtofarads. On a copy of the tree, jumpers on Metal4 inside the logic row brought these nodes to 9 to 13 fF, with DRC and LVS still clean. The slopes then came to 1.946 to 1.954 at tt and 1.942 to 1.952 at ss_2v7_m40. At ss_2v7_125 the upper branch still reached only 1.875, because its first point, which starts from the largest kick, does not settle (closed-loop time constant about 10.5 ns against 6.9 ns in the schematic). With the chain wiring removed from the extracted netlist the branch reached 1.902. With the wiring of the output, plate and summing nets removed as well it reached 1.942. The next layout pass must therefore keep the chain nodes inside the logic row and shorten or shield the output, plate and summing-node routing. Until then signoff/chep.toml simulates the schematic stage, and the row stands in signoff/pending.

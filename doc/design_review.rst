@@ -24,7 +24,7 @@ First review
      - Reset shorts the differential state only, so the CMFB capacitors keep a rail charge and the output common mode is wrong for 10 to 18 periods.
      - high
      - rst ties both OTA outputs to VCM and refreshes the CMFB capacitors to their references.
-     - Startup bench prints cm_error_mv at the end of each stage's first amplify phase a period after release. Aim missed: 12.4 to 26.5 mV over the five starts at the four corners (sign-off run C), and 55.7 mV in the loop bench at tt, which releases rst at 350 ns instead of 405 ns or later. The benches hold rst from power-up until the bias line has settled, so the rail starts see three to four periods of rst, not one.
+     - Startup and loop benches print cm_error_mv at the end of each stage's first amplify phase a period after release. Aim missed: 13.8 to 30.4 mV over the five start cases at the four corners, and 25.4 mV in the loop bench at tt, which now releases rst at 405 ns (sign-off run D). The benches hold rst from power-up until the bias line has settled, so the rail starts see three to four periods of rst, not one.
    * - R3
      - No tap pair gives a +-0.25 V reference at the signal's common mode, so the trip point moves to about 0.34 V and the range guard fires in normal operation.
      - medium
@@ -58,8 +58,8 @@ First review
    * - R9
      - CI time did not close.
      - high
-     - The 200-period loop runs at the typical corner only. The every-corner rows come from the startup bench.
-     - Run times of every bench are recorded in the verification notes. The whole sign-off took 78 minutes of benches on eight cores (sign-off run C); on two cores it would run past two hours, so the 30-minute aim is missed.
+     - The 200-period loop runs at the typical corner only. The every-corner rows come from the startup bench, one run per start case.
+     - Run times of every bench are recorded in the verification notes. Sign-off run D took 86 minutes on eight cores, over the 60-minute limit, and two cores would take far longer than CI's 120 minutes.
    * - R10
      - The loopgain bench has no DC operating point, and a bisection measure listed in may_fail can take the wrong branch.
      - high
@@ -122,7 +122,7 @@ The Verification and Layout sections of the plan were rewritten after the whole 
      - The summing-node budget ignored coupling, which changes the capacitor ratio directly (about 0.004 of slope per fF to its own output).
      - high
      - Coupling is budgeted apart from capacitance to ground. `make pex` prints each summing node's capacitance to ground and its coupling to both outputs and to the other side's plates beside the extracted slope.
-     - `make pex` and the row stage_slope_extracted at every corner.
+     - `make pex` and the row stage_slope_extracted at every corner. On the extraction of sign-off run D, each summing node couples at most 0.18 fF to either output and 0.99 fF (sump) and 0.90 fF (sumn) to the other side's plates, within the 1 fF budget. Their capacitance to ground is 66.3 fF (sump) and 54.3 fF (sumn), over the 50 fF aim and 12 fF apart. stage_slope_extracted is missed at the slow corners, for reasons that lie elsewhere (see the design notes), and stands in signoff/pending.
    * - D4
      - signoff/stage.toml cannot pass with the stage bench as built, because the bench instantiates the undrawn bias and ladder.
      - high
@@ -150,12 +150,12 @@ Circuit review of the landed loop
      - The loop bench's tap deviations (44.6 and 44.1 mV) mix the common-mode shift of the ladder with the differential errors that move the map, so the 0.5 mV threshold aim of R5 is neither met nor shown missed.
      - medium
      - The loop and startup benches print, just before every falling phase edge of the closed loop, the ratio of thp - thm to dacp - dacm with its spread, and the shift from release and the spread of each difference.
-     - C1_STATUS
+     - Sign-off run D, startup bench, all 20 start runs: tap_ratio 0.2500 with a spread of 0.5 to 2.0 ppm, thp - thm spread 0.13 to 0.27 mV (within the 0.5 mV aim of R5), dacp - dacm spread 0.53 to 1.07 mV, over 1 mV (0.1% of Vref) in four runs at ss_2v7_125 and ss_2v7_m40. Because the ratio holds, the whole string scales with the DAC charge drawn at its top tap. A 1 pF capacitor on the gate of the ladder's mirror did not cure it, so the slow node is not found yet and the DAC spread stays open. The 200 uA ladder took the spread at tt from 1.04 to 0.71 to 0.80 mV (design notes).
    * - C2
      - The loop bench released rst at 350 ns, earlier than the README asks, and its common-mode error after release came from that.
      - low
      - The loop bench releases rst at 405 ns, mid-ph1, as start case 1 does, and prints cm_error_mv like every start case.
-     - C2_STATUS
+     - Loop bench at tt in sign-off run D: cm_error_mv 25.4 mV, against 55.7 mV with the release at 350 ns in run C. The 10 mV aim of R2 is still missed. The absolute tap deviations at the latch instants fell from 44.6 and 44.1 mV to 17.4 and 16.4 mV with the 200 uA ladder.
    * - C3
      - The loopgain bench typed the stage's Cs and Cf arrays and switch sizes a second time, so it would not follow a change of the stage.
      - low

@@ -1,7 +1,9 @@
 Verification
 ============
 
-Every locked row of the specification has its bench in signoff/chep.toml, and `signoff run signoff/chep.toml` runs them at the four corners of the lock (tt, ss_2v7_125, ss_2v7_m40, ff_3v6_m40), with fixed-seed mismatch samples where a row asks for them. The stage is drawn, so every bench of signoff/chep.toml that instantiates the stage simulates its extracted netlist (capacitance only). The bias, ladder, sequencer, level shifters and the wiring between the blocks are not drawn, so they are simulated from their schematics with the estimated wire loads of spice/chep.spice. signoff/stage.toml signs the drawn stage off on its own: DRC in the kit's KLayout deck, LVS with Magic and netgen, and the row stage_slope_extracted on the extracted netlist at the four corners.
+Every locked row of the specification has its bench in signoff/chep.toml, and `signoff run signoff/chep.toml` runs them at the four corners of the lock (tt, ss_2v7_125, ss_2v7_m40, ff_3v6_m40), with fixed-seed mismatch samples where a row asks for them. These runs simulate the schematic: transistors on sg13_hv devices, the kit's rppd and cap_cmim, junction areas from the kit's subcircuits and the estimated wire loads of spice/stage.spice and spice/chep.spice.
+
+The stage is drawn (layout/stage.tcl), and signoff/stage.toml signs the drawn stage off on its own: DRC in the kit's KLayout deck, LVS with Magic and netgen against spice/stage.spice without its estimated wire loads, and the row stage_slope_extracted on the extracted netlist (capacitance only) at the four corners. The extracted stage misses that row at the two slow corners (see the design notes), so signoff/chep.toml does not give the stage its layout yet, and its benches still simulate the schematic stage.
 
 Benches
 -------
@@ -13,7 +15,7 @@ Benches
      - What it simulates
      - Figures
    * - stage
-     - Stage A with the real ladder and bias, loaded by a copy of stage B that samples it. Thirteen inputs from -0.45 V to +0.45 V, one a period, driven through 500 ohm around the ladder's VCM. KLU, reltol 3e-4 and a 2 ns step limit. signoff/stage.toml runs the same deck on the drawn stage, with bias, ladder and the next stage's leaves as plain netlists.
+     - Stage A with the real ladder and bias, loaded by a copy of stage B that samples it. Thirteen inputs from -0.45 V to +0.45 V, one a period, driven through 500 ohm around the ladder's VCM. KLU, reltol 3e-4 and a 2 ns step limit. signoff/stage.toml runs the same deck on the drawn stage, with the bias, the ladder and the next stage's leaves as plain netlists.
      - slope once per branch, slope_lo, slope_mid, slope_hi, offset of each branch in % of full scale
    * - comparator
      - Both comparators of a stage on the real threshold taps, signal through 2 kOhm, trip points by bisection to 0.1 mV, each step read at a fixed time.
@@ -22,7 +24,7 @@ Benches
      - The OTA in the amplify configuration, loaded by the next stage's input network, with the stage's own Cs, Cf and switches from spice/sc_network.spice. Bias from the sampling phase held by bench-only high-value paths, loops broken by voltage and current injection, no transient operating point.
      - pm_dm_deg, pm_cm_deg, unity-gain frequencies, DC loop gains, operating-point and transient output common modes
    * - startup
-     - The whole loop from the one start that the parameter case names: 1 shorted capacitors (rst released mid-ph1), 2 positive differential rail (1.5 ns before a falling edge of ph2), 3 negative rail (1.5 ns after it), 4 common-mode rail (mid-ph2), 5 a state of 1.5 Vref forced by bench-only switches onto stage B's outputs for one sampling phase of stage A two periods after a normal start, with rst never asserted again. rst is held from power-up for 405 to 498 ns, while the bias settles. Every run stops about 31 periods after the loop closes, and case 5 about 31 periods after its guard event. KLU, reltol 3e-4 and a 2 ns step limit.
+     - The whole loop from the one start that the parameter case names: 1 shorted capacitors (rst released mid-ph1), 2 positive differential rail (1.5 ns before a falling edge of ph2), 3 negative rail (1.5 ns after it), 4 common-mode rail (mid-ph2), 5 a state of 1.5 Vref forced by bench-only switches onto stage B's outputs for one sampling phase of stage A two periods after a normal start, with rst never asserted again. rst is held from power-up for 405 to 498 ns, while the bias settles. Every run stops about 31 periods after the loop closes, and case 5 about 31 periods after the loop closes again behind its guard event. KLU, reltol 3e-4 and a 2 ns step limit.
      - periods, decisions, peak_state, bit_errors, free_run_periods, cm_error_mv, guard_events, guard_recovery_periods (case 5) and the tap differentials below
    * - loop
      - The whole loop for 200 periods after rst is released at 405 ns at the typical corner, core bits captured by sg13g2 flip-flops. KLU, reltol 3e-4 and a 2 ns step limit.
@@ -47,18 +49,56 @@ Planted faults
    * - comparator_input_width
      - The comparator's four input devices drawn 1.2 um wide instead of 12 um (tests/faults/comparator_input_width.patch).
      - Row comparator_offset_high, 50 mismatch samples at tt.
-     - Offset sigma 13.7 mV (high) and 11.0 mV (low) against the 8 mV limit, bench finished in every sample. 29 CPU-minutes for the 50 samples on a shared machine.
+     - Offset sigma 13.7 mV (high) and 11.0 mV (low) against the 8 mV limit, bench finished in every sample. 29 CPU-minutes for the 50 samples on a shared machine. Caught again in sign-off run D (faults check, 249 s).
    * - cs_unit
      - One Cs unit of the positive side left out of the drawn array (tests/faults/cs_unit.patch).
      - LVS of signoff/stage.toml.
-     - CS_UNIT_TRIAL
+     - LVS fails with the positive Cs array at 288 um2 of cap_cmim in the layout against 304 um2 in the schematic, and the drawing and extraction run through. About a minute of CPU. Caught again in sign-off run D (faults check, 85 s).
 
 The threshold-tap fault waits for the model, and the XOR-4 spacing fault for chep_post (signoff/pending). The range guard is covered by start case 5 at every corner, which is too long a run to repeat for a fault.
 
 CPU time
 --------
 
-CPU_TABLE
+Sign-off run D (see the README) ran both configurations side by side on the eight cores of the development machine, after a first attempt that started the runs in signoff's own order was stopped. signoff starts the runs of a configuration in the order of the specification's rows, which puts the 200-period loop last, and at eight runs at a time the loop would only have started after about an hour. .ci/run therefore starts every run of signoff/chep.toml at once (`-j 100`) and raises the loop's priority so that it keeps a core of its own, and signoff/stage.toml runs beside it on two cores. The CPU time of one run comes from single runs of this tree on the same machine, except the loop, whose CPU time was read from the process itself in run D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a sign-off
+     - CPU time of one run
+     - CPU time in a sign-off
+   * - stage (signoff/chep.toml)
+     - 4 corners and 20 mismatch samples at tt
+     - 5 to 6 minutes
+     - about 130 minutes
+   * - comparator
+     - 50 mismatch samples at tt, and 50 more for the planted fault
+     - about 0.5 minute
+     - about 50 minutes
+   * - loopgain
+     - 4 corners
+     - 15 to 25 s
+     - about 1.5 minutes
+   * - startup
+     - 5 start cases at 4 corners
+     - 17 to 21 minutes (4.75 to 5.75 us)
+     - about 370 minutes
+   * - loop
+     - tt
+     - 81 minutes (25.7 us)
+     - 81 minutes
+   * - stage (signoff/stage.toml)
+     - DRC, LVS, extraction, 4 corners on the extracted stage, and the planted fault
+     - DRC 13 minutes, LVS and extraction 7 minutes, 8 to 10 minutes a corner
+     - about 60 minutes
+
+Run D took 86 minutes from the start of .ci/run to its end. The 200-period loop set that time: it began at once and ran for 81 minutes on its core. The other runs of signoff/chep.toml ended after about 70 minutes, and the faults check then took 4 more minutes. The drawn stage's sign-off ended after 65 minutes, including the two runs that timed out. The machine's counters give about 600 CPU-minutes for the whole run, with eight cores busy throughout. That figure includes a diagnosis that shared the machine for the first hour.
+
+The project's limit of 60 minutes on eight cores is therefore missed, and so is the 30-minute aim. A machine with two cores would need at least 300 minutes, well beyond CI's 120. Two things bound the time: the loop alone takes 81 minutes of one core, and the twenty start runs take about 370 CPU-minutes. On this machine, single runs took about twice the CPU time that the plan's figures give for the same decks, so those figures could not be repeated here.
+
+
 
 Time spent per run
 ~~~~~~~~~~~~~~~~~~
@@ -86,3 +126,54 @@ About 80% of each transient is spent evaluating the PSP devices, and the number 
    * - next stage in the stage bench replaced by its input network (switches, comparators, Cs and Cf, phases from the bench)
      - stage bench, first 600 ns
      - 7.4 Newton iterations a time point against 3.7 with the whole next stage, about three times the CPU time, and slope_hi moved from 1.9446 to 1.9464. Not kept, so the stage bench still loads stage A with a whole stage B.
+
+Crossings
+---------
+
+`make crossings` runs each block's shortest bench once, without mismatch, at four crossings of the ranges that the lock's corners leave out. benches/crossings.toml holds these corners and the project's own rows for the block benches, and lies outside signoff/, so that CI does not run it. The figures below come from one run of `signoff sim benches/crossings.toml` with the seven benches at the four crossings, two runs at a time, on the schematics of the commit that added this section (33 CPU-minutes, 17 minutes of wall time). The stage is simulated from its schematic with estimated wire loads, as in signoff/chep.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, wcs, 3.6 V, -40 C
+     - ff, bcs, 2.7 V, 125 C
+     - ss, bcs, 2.7 V, 125 C
+     - ff, wcs, 3.6 V, -40 C
+   * - stage: slope lo / mid / hi
+     - 1.9442 / 1.9506 / 1.9492
+     - 1.9469 / 1.9480 / 1.9468
+     - 1.9467 / 1.9472 / 1.9467
+     - 1.9435 / 1.9497 / 1.9505
+   * - loopgain: pm_dm_deg, pm_cm_deg
+     - 90.6, 96.0
+     - 92.6, 99.1
+     - 95.4, 99.7
+     - 89.6, 95.6
+   * - comparator: trip points (V), delay (ns)
+     - +-0.2869, 1.77
+     - +0.2371 / -0.2372, 2.58
+     - +-0.2351, 3.19
+     - +-0.2903, 1.42
+   * - ladder: Vref (V)
+     - 1.1464
+     - 0.9464
+     - 0.9388
+     - 1.1594
+   * - level_shifter: errors, delay (ns), static current (nA)
+     - 0, 1.02, 0.005
+     - 0, 1.00, 12.9
+     - 0, 1.13, 0.40
+     - 0, 0.94, 0.08
+   * - stage_logic: errors, bs to fa gap (ns), DAC break (ns)
+     - 0, 5.46, 0.16
+     - 0, 5.90, 0.27
+     - 0, 5.86, 0.34
+     - 0, 5.57, 0.13
+   * - sequencer: errors, longest select overlap (ns)
+     - 0, 0.21
+     - 0, 0.29
+     - 0, 0.37
+     - 0, 0.15
+
+Every row held at every crossing: stage slope 1.9435 to 1.9506 against 1.90 to 1.97, phase margins at least 89.6 and 95.6 deg against 60 and 45 deg, no error in the level shifter, stage_logic or sequencer, and a level-shifter delay of at most 1.13 ns against its 10 ns budget. The comparator trip points lie within 0.65 mV of Vref/4 of their own corner, so no block needed a mend and no crossing became a row of signoff/chep.toml. The sequencer bench counts seven brief overlaps of the input selects at every crossing (0.15 to 0.37 ns at most), which its own check accepts.
