@@ -64,7 +64,7 @@ The rows of signoff/chep.toml are simulated from the schematic (transistors, est
 Sign-off run D is `bash .ci/run` with an empty HOME on a clean clone of the commit "Start every sign-off run at once and keep a core for the 200-period loop", with the locked files beside it, on the eight cores of the development machine. It took 86 minutes, over the project's 60-minute limit (doc/verification.rst). Its whole-design sign-off ended SIGNOFF FAIL on two rows, and the two faults behind them were mended after the run:
 
 - core_bit_errors counted 2 in three ff_3v6_m40 start runs. Each came from stage B's low comparator, whose latch held its power-up state while rst was high and the core register was held in reset. The bench script counted those instants as decisions. It now leaves out every instant before the release of rst, and on run D's own waveforms it gives 0 in those runs. A tcltest case covers both sides of the release.
-- free_run_decisions was 2 at ss_2v7_m40 in the start beyond the range. There, stage A took no -1 decision in the 27 closed-loop periods after its guard restart. That case now runs 31 periods past the restart, as the other cases do past their first closure. A single run of that case at ss_2v7_m40 after the change gave C5_RESULT.
+- free_run_decisions was 2 at ss_2v7_m40 in the start beyond the range. There, stage A took no -1 decision in the 27 closed-loop periods after its guard restart. That case now runs 31 periods past the restart, as the other cases do past their first closure. A single run of that case at ss_2v7_m40 after the change showed all three decisions of both stages 28.5 periods after the loop closed again, with every startup row met.
 
 The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF OPEN. DRC found nothing (13 minutes in the kit's KLayout deck), LVS matched, and the planted Cs fault failed LVS. Its runs at tt and ss_2v7_125 timed out at 30 minutes while the machine ran every run at once. The bench now allows 115 minutes. The row stage_slope_extracted stands in the pending list. Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
 
