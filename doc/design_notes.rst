@@ -60,6 +60,12 @@ Time step too small while the latches powered up
 Start beyond the range lost its state at power-up
    The start beyond the range set the stage outputs and a running sequencer with .ic at time zero. Once the supplies ramp from 0 V, nothing holds those nodes until the supply is up, so the start could not be relied on to begin beyond the range (found by reading the deck, not by a failing run). The state is now forced onto stage B's outputs by bench-only switches for one sampling phase of stage A, twelve periods after a normal start.
 
+Bit errors counted from a latch held in reset
+   Sign-off run D counted two bit errors in three start runs at ff_3v6_m40. Stage B's low comparator latch held its power-up state while rst was high, and the startup bench's script read that state as a -1 decision against a core register that is held in reset with the source. The script now counts only the instants after the release of rst, which gives 0 on the same waveforms.
+
+Too few closed-loop periods after a guard restart
+   In sign-off run D the start beyond the range at ss_2v7_m40 showed only two decisions of stage A in the 27 closed-loop periods after its guard restart, because the chaotic orbit stayed away from -Vref/4 that long. That case now runs to 5.75 us, 31 periods past the restart like the other cases, and a rerun showed all three decisions after 28.5 periods. The margin is small, because the free run reaches every decision only statistically.
+
 Ladder droop at the end of the amplify phase
    At ss_2v7_125 Vref sat 2.3 to 3.6 mV below its resting value at the end of the amplify phase, and the shortfall grew with the DAC kick, which cost about 0.006 of slope on the outer branches. The DAC charge settles through the string, whose middle tap also carries the sampling network of the next stage. The ladder now runs at 200 uA with 625 Ohm segments, which halved the variation across a branch.
 
