@@ -45,7 +45,7 @@ The rows of signoff/chep.toml are simulated from the schematic (transistors, est
 |---|---|---|---|---|---|
 | stage_slope | 1.90 to 1.97 | 1.941 to 1.951, lowest on the upper branch at ss_2v7_125 | all four | schematic | sign-off run D, stage bench |
 | stage_slope_mismatch | 1.90 to 1.97 in every sample | 1.944 to 1.951 over 20 samples | tt | schematic | sign-off run D, stage bench |
-| stage_slope_extracted | 1.90 to 1.97 | 1.914 to 1.953 at ss_2v7_m40 and ff_3v6_m40; the runs at tt and ss_2v7_125 timed out after 30 minutes in run D, and a run of the same drawing at ss_2v7_125 gave 1.522 on the upper branch (pending, see doc/design_notes.rst) | all four | extracted | sign-off run D, stage bench of signoff/stage.toml |
+| stage_slope_extracted | 1.90 to 1.97 | 1.914 to 1.953 at ss_2v7_m40 and ff_3v6_m40; the runs at tt and ss_2v7_125 timed out after 30 minutes in run D, and a run of the drawing before its last OTA update gave 1.522 on the upper branch at ss_2v7_125 (pending, see doc/design_notes.rst) | all four | extracted | sign-off run D, stage bench of signoff/stage.toml |
 | comparator_offset_high | sigma at most 8 mV | 5.49 mV over 50 samples, mean 0.78 mV, untrimmed | tt | schematic | sign-off run D, comparator bench |
 | comparator_offset_low | sigma at most 8 mV | 4.66 mV over 50 samples, mean -0.79 mV, untrimmed | tt | schematic | sign-off run D, comparator bench |
 | comparator offset, stretch | sigma at most 4 mV | not met (5.49 and 4.66 mV) | tt | schematic | sign-off run D, comparator bench |
