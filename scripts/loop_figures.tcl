@@ -83,6 +83,12 @@ proc loop::last_start {run} {
     return [lindex [waves::crossings [dict get $run table] rsts [dict get $run half] fall] end]
 }
 
+# Return the time at which the loop closes after its last start sequence of three periods
+proc loop::closure {run} {
+    variable period
+    return [expr {[last_start $run] + 3 * $period}]
+}
+
 # Return the start-up figures of one run
 proc loop::startup {run} {
     variable period
@@ -110,7 +116,7 @@ proc loop::startup {run} {
         # Judge the closed loop after the last start, so that a run driven beyond the range on
         # purpose is judged once the guard has brought it back
         set base [last_start $run]
-        set closed [expr {$base + 3 * $period}]
+        set closed [closure $run]
         set done [all_three $run $closed]
         dict set figures free_run_periods [expr {$done eq "" ? $failed : ($done - $closed) / $period}]
 
@@ -261,7 +267,6 @@ proc loop::tap_deviation {run} {
 # falling phase edge after the loop closes, against their levels at release. Their common modes are left
 # out, because only the differences move the map.
 proc loop::tap_differentials {run} {
-    variable period
     variable lead
     set table [dict get $run table]
     set half [dict get $run half]
@@ -269,7 +274,7 @@ proc loop::tap_differentials {run} {
     if {$origin <= 0} {
         error "loop: tap differentials need a release of rst, where the taps are quiet"
     }
-    set closed [expr {[last_start $run] + 3 * $period}]
+    set closed [closure $run]
     set threshold_at_release [expr {[waves::at $table thp $origin] - [waves::at $table thm $origin]}]
     set dac_at_release [expr {[waves::at $table dacp $origin] - [waves::at $table dacm $origin]}]
     set thresholds {}
