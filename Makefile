@@ -43,7 +43,7 @@ LAYOUT_SOURCES := layout/stage.tcl $(wildcard layout/ota.tcl layout/comparator.t
 STAGE_SPICE := spice/stage.spice $(wildcard spice/sc_network.spice)
 STAGE_LEAVES := tgate ota comparator stage_logic hv_inv hv_nand2 hv_nor2 hv_nand3 hv_nor4
 
-layout-gds: build/layout/stage.gds build/layout/stage.spice build/layout/bench_leaves.spice
+layout-gds: build/layout/stage.gds build/layout/stage.spice build/layout/bench_leaves.spice build/layout/stage_extracted.spice
 
 build/layout/stage.gds: $(LAYOUT_SOURCES) layout/extblock.py
 	@mkdir -p build/layout
@@ -52,6 +52,15 @@ build/layout/stage.gds: $(LAYOUT_SOURCES) layout/extblock.py
 	@grep '^stage:' build/layout/magic.log
 	@if ! grep -q '^stage: wrote' build/layout/magic.log; then grep -i -A2 'error' build/layout/magic.log | tail -5; rm -f $@; exit 1; fi
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Extract the drawn stage for the benches, each device marked as drawn so that the models leave
+# out the overlap and fringe capacitance that the extraction already holds
+build/layout/stage_extracted.spice: build/layout/stage.gds layout/extract.tcl
+	@mkdir -p build/layout/extract
+	cd build/layout/extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > extract.log 2>&1 < /dev/null
+	@grep -q '^extract: wrote' build/layout/extract/extract.log || { tail -5 build/layout/extract/extract.log; exit 1; }
+	awk 'NR == 1 {print "* stage, extracted by Magic from build/layout/stage.gds (make layout-gds)"; next} \
+	     /sg13_hv_[np]mos/ {print $$0 " pre_layout=0"; next} {print}' build/layout/extract/stage_extracted.raw.spice > $@
 
 # One file with the stage and every leaf, each subcircuit once, without the estimated wire loads
 build/layout/stage.spice: $(STAGE_SPICE) $(STAGE_LEAVES:%=$(NETLIST)/%.spice)
