@@ -36,15 +36,52 @@ T {bottom resistor: 3.5 kOhm at 200 uA puts the bottom tap at 0.7 V, so VCM is 1
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -200 0 1 {name=M1 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -230 0 0 {name=l20 lab=vdda}
 C {lab_pin.sym} -280 -200 0 1 {name=l21 lab=iref}
-C {lab_pin.sym} -320 -170 0 0 {name=l22 lab=iref}
+C {lab_pin.sym} -320 -170 0 0 {name=l22 lab=x1}
 C {lab_pin.sym} -320 -200 0 0 {name=l23 lab=vdda}
-T {mirror input: 10 uA from the bias block, L of 2 um for output resistance} -560 -260 0 0 0.25 0.25 {}
+T {mirror input: 10 uA from the bias block, L of 2 um for matching and output resistance} -620 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -100 0 1 {name=M4 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 -130 0 0 {name=l28 lab=x1}
+C {lab_pin.sym} -280 -100 0 1 {name=l29 lab=casc}
+C {lab_pin.sym} -320 -70 0 0 {name=l30 lab=iref}
+C {lab_pin.sym} -320 -100 0 0 {name=l31 lab=vdda}
+T {M3 over 20, so that M1 sits at the drain voltage of M2} -620 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -200 0 0 {name=M2 l=2u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -230 0 1 {name=l24 lab=vdda}
 C {lab_pin.sym} -120 -200 0 0 {name=l25 lab=iref}
-C {lab_pin.sym} -80 -170 0 1 {name=l26 lab=dacp}
+C {lab_pin.sym} -80 -170 0 1 {name=l26 lab=x2}
 C {lab_pin.sym} -80 -200 0 1 {name=l27 lab=vdda}
-T {20 times M1: 200 uA into the string, 0.75 V of headroom at vdda 2.7 V. At 150 uA the DAC kick still left Vref 3 mV low at the end of the amplify phase at ss_2v7_125.} -60 -260 0 0 0.25 0.25 {}
+T {20 times M1: 200 uA into the string. At 150 uA the DAC kick still left Vref 3 mV low at the end of the amplify phase at ss_2v7_125.} -60 -290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -100 0 0 {name=M3 l=0.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -130 0 1 {name=l32 lab=x2}
+C {lab_pin.sym} -120 -100 0 0 {name=l33 lab=casc}
+C {lab_pin.sym} -80 -70 0 1 {name=l34 lab=dacp}
+C {lab_pin.sym} -80 -100 0 1 {name=l35 lab=vdda}
+T {Cascode of M2. Without it each DAC kick at dacp reached the mirror gate through the drain overlap of M2, and the gate took tens of ns to recover.
+W/L of 400 keeps its saturation voltage near 0.21 V at ss_2v7_125, so M2 and M3 both stay saturated with dacp at 1.93 V from vdda 2.7 V.} -60 -150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1100 -200 0 0 {name=M6 l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1080 -230 0 1 {name=l36 lab=vdda}
+C {lab_pin.sym} -1120 -200 0 0 {name=l37 lab=iref}
+C {lab_pin.sym} -1080 -170 0 1 {name=l38 lab=nb}
+C {lab_pin.sym} -1080 -200 0 1 {name=l39 lab=vdda}
+T {2.5 uA copy of M1 for the cascode bias} -1160 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1100 0 0 1 {name=M7 l=2u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1120 -30 0 0 {name=l40 lab=nb}
+C {lab_pin.sym} -1080 0 0 1 {name=l41 lab=nb}
+C {lab_pin.sym} -1120 30 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} -1120 0 0 0 {name=l43 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 0 0 0 {name=M8 l=2u w=10u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 -30 0 1 {name=l44 lab=casc}
+C {lab_pin.sym} -920 0 0 0 {name=l45 lab=nb}
+C {lab_pin.sym} -880 30 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} -880 0 0 1 {name=l47 lab=vss}
+T {4 times M7: 10 uA out of casc, so that casc recovers from a DAC kick well within the phase} -1160 60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 -200 0 1 {name=M5 l=4u w=7u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -920 -230 0 0 {name=l48 lab=vdda}
+C {lab_pin.sym} -880 -200 0 1 {name=l49 lab=casc}
+C {lab_pin.sym} -920 -170 0 0 {name=l50 lab=casc}
+C {lab_pin.sym} -920 -200 0 0 {name=l51 lab=vdda}
+T {Cascode bias: W/L of 1.75 at 10 uA holds M1 and M2 at 0.34 to 0.45 V, about 0.1 V above their saturation voltage at every corner.
+casc has no capacitor of its own. 0.6 to 1.4 pF there slowed its settling in the reset and did not lower the tap spread.} -1160 -330 0 0 0.25 0.25 {}
 C {iopin.sym} -500 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -500 20 0 0 {name=p2 lab=vss}
 C {iopin.sym} -500 40 0 0 {name=p3 lab=iref}
