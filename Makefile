@@ -18,7 +18,7 @@ $(NETLIST)/%.spice: xschem/%.sch $(SCHEMATICS) scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $* $(NETLIST)
 
 # Run one bench at one corner
-$(BENCHES): netlists
+$(BENCHES): netlists layout-gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run the tests of the project's own scripts
@@ -28,7 +28,7 @@ test:
 # Run each block's bench once at the crossings of the ranges, outside the sign-off
 CROSSING_BENCHES := ladder level_shifter stage_logic sequencer comparator loopgain stage
 CROSSINGS := ss_wcs_3v6_m40,ff_bcs_2v7_125,ss_bcs_2v7_125,ff_wcs_3v6_m40
-crossings: netlists
+crossings: netlists layout-gds
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
 # Run the whole sign-off of the drawn stage and of the whole design
@@ -62,10 +62,10 @@ build/layout/stage_extracted.spice: build/layout/stage.gds layout/extract.tcl
 	awk 'NR == 1 {print "* stage, extracted by Magic from build/layout/stage.gds (make layout-gds)"; next} \
 	     /sg13_hv_[np]mos/ {print $$0 " pre_layout=0"; next} {print}' build/layout/extract/stage_extracted.raw.spice > $@
 
-# One file with the stage and every leaf, each subcircuit once, without the estimated wire loads
+# One file with the stage and every leaf, each subcircuit once
 build/layout/stage.spice: $(STAGE_SPICE) $(STAGE_LEAVES:%=$(NETLIST)/%.spice)
 	@mkdir -p build/layout
-	awk -f layout/merge_subckts.awk $^ | grep -v '^cw' > $@
+	awk -f layout/merge_subckts.awk $^ > $@
 
 # Undrawn blocks that the stage bench instantiates beside the stage
 BENCH_LEAVES := bias ladder

@@ -103,7 +103,7 @@ The project's limit of 60 minutes on eight cores is therefore missed, and so is 
 Time spent per run
 ~~~~~~~~~~~~~~~~~~
 
-About 80% of each transient is spent evaluating the PSP devices, and the number of time points follows the switching edges, so the options below save a part of the matrix time only. Each figure comes from single runs of this tree at tt on the development machine while other simulations shared it, so only the ratios between runs of one line are meaningful.
+About 80% of each transient is spent evaluating the PSP devices, so the CPU time follows the number of Newton iterations, and the number of time points follows the switching edges. The counts below come from single runs of this tree at tt on the development machine. The times of runs that shared the machine are only comparable within one line.
 
 .. list-table::
    :header-rows: 1
@@ -117,14 +117,35 @@ About 80% of each transient is spent evaluating the PSP devices, and the number 
    * - KLU and a 2 ns step limit
      - start case 1, first 1.5 us
      - 320 s against 411 s with neither and 331 s with KLU alone (6,463, 7,069 and 7,098 time points)
-   * - trtol=20
+   * - trapezoidal integration instead of gear (kept)
+     - stage bench, first 700 ns, and the whole bench
+     - 6,839 against 8,947 Newton iterations, slopes 1.9449, 1.9500 and 1.9468 against 1.9450, 1.9500 and 1.9469
+   * - trapezoidal integration instead of gear (kept)
+     - start case 1, whole run
+     - 62,565 against 88,617 iterations, 710 s against 970 s, the same periods, decisions and bit errors
+   * - reltol 5e-4 instead of 3e-4 in the start-up and loop benches (kept)
+     - start case 1, first 2.5 us, trapezoidal
+     - 26,912 against 31,503 iterations, the same periods, decisions and bit errors, and a DAC spread of 0.761 against 0.744 mV
+   * - reltol 1e-3, or chgtol 1e-13, in the stage bench
+     - stage bench, trapezoidal
+     - 16,333 and 16,938 iterations against 27,005, but slopes moved by up to 0.005 and 0.004. Not kept.
+   * - trtol=10 or 20
      - start case 1
-     - stopped at 4.4 ns with "timestep too small", not kept
+     - stopped during the supply ramp with "timestep too small". Not kept.
+   * - step limit of 1 ns or 4 ns instead of 2 ns
+     - start case 1, first 2.5 us, trapezoidal
+     - 33,545 and 30,363 iterations against 31,503. The 2 ns limit is kept.
+   * - bisection steps of the comparator bench with a 2 ns print step instead of 0.5 ns (kept)
+     - comparator bench at tt and ss_2v7_m40
+     - 26 and 21 s against 32 and 30 s, the same trip points, offsets and tap error
+   * - parallel fingers of the extraction merged into one device each (kept)
+     - stage bench on the drawn stage at tt
+     - 212 s against 395 s, 256 transistor lines against 439, slopes within 0.0016
    * - sequencer flip-flops clocked only while run is low
-     - start case 1, first 2.5 us
+     - start case 1, first 2.5 us, gear
      - 526 s against 523 s, 11,744 and 11,632 time points. Every device is evaluated at every time point whether its nodes move or not, so the gated clock saves nothing, and the sequencer is left as it is.
    * - next stage in the stage bench replaced by its input network (switches, comparators, Cs and Cf, phases from the bench)
-     - stage bench, first 600 ns
+     - stage bench, first 600 ns, gear
      - 7.4 Newton iterations a time point against 3.7 with the whole next stage, about three times the CPU time, and slope_hi moved from 1.9446 to 1.9464. Not kept, so the stage bench still loads stage A with a whole stage B.
 
 Crossings

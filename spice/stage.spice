@@ -28,16 +28,4 @@ xnet sump sumn xp xn csp csn cfp cfn outp outm vcm dacp dacm
 * amplifier
 xota vdda vss ibias sump sumn outp outm vcm ts tsb fa fab ro rob outp outm ota
 
-* Estimated wire loads for the schematic. The drawn stage's extraction replaces them, so the
-* schematic that LVS compares leaves these cw lines out.
-cwsp sump vss 15f
-cwsn sumn vss 15f
-cwcsp csp vss 20f
-cwcsn csn vss 20f
-cwcfp cfp vss 20f
-cwcfn cfn vss 20f
-cwxp xp vss 30f
-cwxn xn vss 30f
-cwop outp vss 40f
-cwom outm vss 40f
 .ends
