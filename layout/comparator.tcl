@@ -32,33 +32,34 @@ proc draw_comparator {} {
     set half_fingers [expr {$fingers % 2 ? $fingers : $fingers / 2}]
     dict set sizes input_half [list $type [expr {$width / 2.0}] $length $half_fingers]
 
-    # Rows from the bottom, each device as {name size drain gate source bulk}
+    # Rows from the bottom, each device as {name size drain gate source bulk}. The sampling
+    # gates sit at the left, next to the input pins, to keep the stage inputs short.
     set rows {
         {
+            {x1_M1 sample_n inp clkb held_inp vss}
+            {x2_M1 sample_n inm clkb held_inm vss}
+            {x3_M1 sample_n refp clkb held_refp vss}
+            {x4_M1 sample_n refm clkb held_refm vss}
             {DL0 input_half vss vss vss vss}
             {M1a input_half midn held_inp tail vss}
             {M3a input_half midp held_inm tail vss}
             {M4a input_half midp held_refp tail vss}
             {M2a input_half midn held_refm tail vss}
             {DR0 input_half vss vss vss vss}
-            {x1_M1 sample_n inp clkb held_inp vss}
-            {x2_M1 sample_n inm clkb held_inm vss}
-            {x3_M1 sample_n refp clkb held_refp vss}
-            {x4_M1 sample_n refm clkb held_refm vss}
             {M15 clkb_n clkb clk vss vss}
             {M17 clkd_n clkd clkb vss vss}
         }
         {
+            {x1_M2 sample_p held_inp clk inp vdda}
+            {x2_M2 sample_p held_inm clk inm vdda}
+            {x3_M2 sample_p held_refp clk refp vdda}
+            {x4_M2 sample_p held_refm clk refm vdda}
             {DL1 input_half vss vss vss vss}
             {M2b input_half midn held_refm tail vss}
             {M4b input_half midp held_refp tail vss}
             {M3b input_half midp held_inm tail vss}
             {M1b input_half midn held_inp tail vss}
             {DR1 input_half vss vss vss vss}
-            {x1_M2 sample_p held_inp clk inp vdda}
-            {x2_M2 sample_p held_inm clk inm vdda}
-            {x3_M2 sample_p held_refp clk refp vdda}
-            {x4_M2 sample_p held_refm clk refm vdda}
             {M14 clkb_p clkb clk vdda vdda}
             {M16 clkd_p clkd clkb vdda vdda}
         }
@@ -100,14 +101,17 @@ proc draw_comparator {} {
     # Load the placement and wiring procedures
     source [file join layout cell_engine.tcl]
 
-    # Inputs and references at the bottom, clock and decision at the top
-    set ports {vdda bottom vss bottom inp bottom inm bottom refp bottom refm bottom clk top q top}
+    # Inputs and references at the bottom with a supply between the signal pins,
+    # clock and decision at the top
+    set ports {inp bottom vss bottom inm bottom vdda bottom refp bottom refm bottom clk top q top}
 
-    # Held gates float and the latch nodes decide, so their wires run between grounded shields
-    set sensitive {held_inp held_inm held_refp held_refm midp midn outp outn}
+    # Held gates float and the latch nodes decide, so their wires run between grounded shields.
+    # The input and reference tracks are shielded too, because side by side they coupled each
+    # stage input by about 21 fF to the other input in every comparator.
+    set sensitive {held_inp held_inm held_refp held_refm midp midn outp outn inp inm refp refm}
 
     # Matched nets get equal track spans and equal wire lengths. The four held gates form one
     # group, because a difference between the signal and the reference side moves the threshold.
     set groups {{outp outn} {midp midn} {held_inp held_inm held_refp held_refm} {set reset}}
-    return [::chep_cell::build chep_comparator $sizes $rows $ports $sensitive {} $groups]
+    return [::chep_cell::build chep_comparator $sizes $rows $ports $sensitive {inp inm} $groups]
 }

@@ -80,9 +80,9 @@ proc draw_ota {} {
         refresh_p_gate cmfb_n cmfb_p flyp_gate vbn_filtered cmr  cmrb
         refresh_m_out  cmfb_n cmfb_p flym_out  vcm_filtered cmr  cmrb
         refresh_m_gate cmfb_n cmfb_p flym_gate vbn_filtered cmr  cmrb
-        apply_p_out    cmfb_n cmfb_p flyp_out  scp          cma  cmab
+        apply_p_out    cmfb_n cmfb_p flyp_out  outp         cma  cmab
         apply_p_gate   cmfb_n cmfb_p flyp_gate cmfb         cma  cmab
-        apply_m_out    cmfb_n cmfb_p flym_out  scm          cma  cmab
+        apply_m_out    cmfb_n cmfb_p flym_out  outm         cma  cmab
         apply_m_gate   cmfb_n cmfb_p flym_gate cmfb         cma  cmab
         reset_p        rst_n  rst_p  outp      vcm          rst  rstb
         reset_m        rst_n  rst_p  outm      vcm          rst  rstb
@@ -136,14 +136,14 @@ proc draw_ota {} {
             {CFM2 unit flym_gate flym_out}
             {CFP3 unit flyp_gate flyp_out}
             {CFM3 unit flym_gate flym_out}
-            {CSP1 unit cmfb scp}
-            {CSM1 unit cmfb scm}
-            {CSP2 unit cmfb scp}
-            {CSM2 unit cmfb scm}
-            {CSP3 unit cmfb scp}
-            {CSM3 unit cmfb scm}
-            {CSP4 unit cmfb scp}
-            {CSM4 unit cmfb scm}
+            {CSP1 unit cmfb outp}
+            {CSM1 unit cmfb outm}
+            {CSP2 unit cmfb outp}
+            {CSM2 unit cmfb outm}
+            {CSP3 unit cmfb outp}
+            {CSM3 unit cmfb outm}
+            {CSP4 unit cmfb outp}
+            {CSM4 unit cmfb outm}
             {CQC filter vcm_filtered vss}
             {CQN filter vbn_filtered vss}
         } \
@@ -155,10 +155,14 @@ proc draw_ota {} {
     # Load the placement and wiring procedures
     source [file join layout cell_engine.tcl]
 
-    # Inputs between supplies, each output three pins from its input
+    # Inputs between supplies, outputs beside a supply or a quiet bias, and each
+    # phase apart from its complement. The sense
+    # capacitors hang on the outputs inside the cell, because a separate pair of
+    # sense ports ran the cell's height side by side and loaded each output with
+    # about 100 fF, 44 fF of it to the other output.
     set ports {
-        outp bottom scp bottom vdda bottom inp bottom vss bottom inm bottom ibias bottom
-        scm bottom outm bottom vcm bottom cmr top cmrb top cma top cmab top rst top rstb top
+        outp bottom vdda bottom inp bottom vss bottom inm bottom vcm bottom outm bottom
+        ibias bottom cmr top cma top rst top cmrb top cmab top rstb top
     }
 
     # Summing nodes, fold and output nodes and the common-mode control run between grounded
@@ -169,7 +173,7 @@ proc draw_ota {} {
     # Matched nets get equal track spans and equal wire lengths
     set groups {
         {foldp foldm} {corep corem} {outp outm} {sinkp sinkm} {inp inm}
-        {flyp_gate flym_gate} {flyp_out flym_out} {scp scm}
+        {flyp_gate flym_gate} {flyp_out flym_out}
     }
     return [::chep_cell::build chep_ota $sizes $rows $ports $sensitive $spread $groups]
 }

@@ -79,6 +79,21 @@ set logic_mos_table {
     XM24 p mm   mmb  vdda 2.4 0.4
 }
 
+# Internal nodes of the skewed delay chains
+set chain_nets {tsdb tsd phab phad}
+
+# Channel zero from the bottom: the quiet taps, then the sampled nodes, plates and
+# outputs in pairs parted by grounded tracks, next to the rows that they serve.
+# Each pair's two sides then see equal strap lengths and neighbours.
+set signal_order {startp startm dacp dacm inp inm thp thm vcm ibias vss
+    xp vss xn csn vss csp cfp vss cfn outm vss outp}
+set wide_nets {sump sumn outp outm cfp cfn csp csn xp xn}
+
+# Channels one and two: the DAC and feedback phases alternate with the input selects,
+# which hold still while the loop runs, so that no two phase tracks that switch
+# together lie side by side
+set phase_order {dmb mmb dpb mnb dzb mpb fab mzb bsb rob tsb dm mm dp mn dz mp fa mz bs ro ts}
+
 # Gate lengths of the switches and gates
 set length_n 0.45
 set length_p 0.4
@@ -90,7 +105,7 @@ set cf_units 20
 
 # Leaf ports as wired in the stage
 set ota_nets {vdda vdda vss vss ibias ibias inp sump inm sumn outp outp outm outm vcm vcm
-    cmr ts cmrb tsb cma fa cmab fab rst ro rstb rob scp outp scm outm}
+    cmr ts cmrb tsb cma fa cmab fab rst ro rstb rob}
 set hi_nets {vdda vdda vss vss inp xp inm xn refp thp refm thm clk clk q hi}
 set lo_nets {vdda vdda vss vss inp xn inm xp refp thp refm thm clk clk q lo}
 
@@ -333,8 +348,8 @@ proc place_leaf {cell info name x0 y0 nets} {
 
 # Leaf cells
 set ota_info [leaf_cell layout/ota.tcl draw_ota chep_ota \
-    {vdda vss ibias inp inm outp outm vcm cmr cmrb cma cmab rst rstb scp scm} \
-    {vdda vss ibias inp inm outp outm vcm scp scm}]
+    {vdda vss ibias inp inm outp outm vcm cmr cmrb cma cmab rst rstb} \
+    {vdda vss ibias inp inm outp outm vcm}]
 set comparator_info [leaf_cell layout/comparator.tcl draw_comparator chep_comparator \
     {vdda vss inp inm refp refm clk q} {vdda vss inp inm refp refm}]
 
@@ -372,7 +387,7 @@ proc channel_nets {channel} {
 # at fixed heights above estimated channels and the estimate is checked.
 set riser_space 70.0
 set row_left [expr {$riser_space + 3.0}]
-set channel0_height 50.0
+set channel0_height 56.0
 set row1_y [expr {$channel0_height + 3.0}]
 
 
@@ -452,18 +467,26 @@ for {set column 0} {$column < 8} {incr column} {
         via4_at [expr {[string match cs* $group] ? $cs_x : $cf_x}] $uy
     }
 
-    # Bottom plates on Metal4 under the column, down to the channel on Metal3
+    # Bottom plates on Metal3 under the column and on down to the channel. On Metal4 each strap
+    # sat right under the other group's plates and added about 25 fF between Cs and Cf.
     lassign [unit_centre $array_column 10] top_x top_y
+    for {set row 0} {$row < 10} {incr row} {
+        lassign [unit_centre $array_column [expr {$row + 1}]] ux uy
+        set cs_row [expr {($row + $k) % 2 != 0 || [dict get $hole $side] eq [list $column $row]}]
+        set via_x [expr {$cs_row ? $cs_x : $cf_x}]
+        paint_rect metal4 [expr {$via_x - 0.15}] [expr {$uy - 0.3}] [expr {$via_x + 0.15}] [expr {$uy + 0.3}]
+        via3_at $via_x $uy
+    }
     foreach strap_x [list $cs_x $cf_x] net [list cs$side cf$side] {
-        paint_rect metal4 [expr {$strap_x - 0.15}] [expr {$array_y - 1.1}] [expr {$strap_x + 0.15}] [expr {$top_y + 0.1}]
-        via3_at $strap_x [expr {$array_y - 1.0}]
+        paint_rect metal3 [expr {$strap_x - 0.1}] [expr {$array_y - 1.1}] [expr {$strap_x + 0.1}] [expr {$top_y + 0.15}]
         strap 0 $net $strap_x [expr {$array_y - 1.0}]
     }
 
-    # Top plates on TopMetal1, through the bottom dummy, which is shorted to them
+    # Top plates on a narrow TopMetal1 spine, through the bottom dummy, which is shorted to them.
+    # A spine as wide as the plates faced the next column and the dummy frame at 2 um.
     lassign [unit_centre $array_column 0] dx dy
     draw_unit dummy_b$array_column $array_column 0
-    paint_rect metal6 [expr {$cx - 2.2}] [expr {$dy - 2.2}] [expr {$cx + 2.2}] [expr {$top_y + 2.2}]
+    paint_rect metal6 [expr {$cx - 0.82}] [expr {$dy - 2.2}] [expr {$cx + 0.82}] [expr {$top_y + 1.8}]
     paint_rect metal6 [expr {$cx - 0.82}] [expr {$array_y - 1.0}] [expr {$cx + 0.82}] [expr {$dy - 2.2}]
     paint_rect metal5 [expr {$dx - 0.75}] [expr {$dy - 3.91}] [expr {$dx + 0.75}] [expr {$dy - 2.6}]
     via5_at $dx [expr {$dy - 3.5}]
@@ -542,6 +565,25 @@ foreach {name type drain gate source w l} [concat [lrange $logic_mos_table 56 en
 foreach {name cell inputs output wn wp} $gate_table {
     lappend logic_mos {*}[gate_transistors xlogic_$name $cell $inputs $output $wn $wp]
 }
+
+# Move each skewed delay chain and the gates that it drives to the right end as one block,
+# so that its Metal4 jumpers stay short. Scattered along the row, tsd and phad ran 70 to
+# 80 um and the chains lagged the schematic by several ns at ss_2v7_125.
+set chain_blocks {{XM1 XM2 XM3 XM4 x5 x6} {XM5 XM6 XM7 XM8 x7 x8}}
+set blocks {}
+foreach block $chain_blocks {
+    foreach member $block {
+        set pattern [expr {[string match XM* $member] ? "xlogic_$member" : "xlogic_${member}_m*"}]
+        foreach device $logic_mos {
+            if {[string match $pattern [lindex $device 0]]} {lappend blocks $device}
+        }
+    }
+}
+set others {}
+foreach device $logic_mos {
+    if {$device ni $blocks} {lappend others $device}
+}
+set logic_mos [concat $others $blocks]
 set channel1_height 40.0
 set row2_y [expr {$row1_y + $row1_height + 3.0 + $channel1_height + 3.0}]
 
@@ -577,28 +619,50 @@ foreach device $ordered {
 set row2_right $x
 set right_edge [expr {max($row1_right, $row2_right)}]
 
+# Keep the delay-chain nodes inside the logic row, on Metal4 jumpers just above the
+# tallest chain device. Their 0.3 um devices time bs and fa, and straps up to channel
+# tracks beside their own gate straps gave each node about 45 fF and stretched both
+# delays from about 4 ns to about 20 ns at ss_2v7_125.
+set chain_level {}
+foreach net $chain_nets index {0 2 0 2} {
+    dict set chain_level $net [expr {$row2_y + 6.0 + $index * $track_pitch}]
+}
+
 # Channel placement, supplies at the outer edge and vss shields around the
 # summing nodes
 proc layout_channel {channel y0 limit} {
-    global track_pitch supply_width channel_track
+    global track_pitch supply_width channel_track chain_nets signal_order wide_nets phase_order
     set nets [channel_nets $channel]
     set others {}
     foreach net $nets {
-        if {$net ni {vdda vss sump sumn}} {lappend others $net}
+        if {$net ni {vdda vss sump sumn} && $net ni $chain_nets} {lappend others $net}
     }
     set complements [lsearch -all -inline -regexp $others {^(bsb|dmb|dpb|dzb|fab|mmb|mnb|mpb|mzb|rob|tsb)$}]
     set others [concat $complements [lmap net $others {expr {$net in $complements ? [continue] : $net}}]]
+    if {$channel == 0} {
+        set listed [lmap net $signal_order {expr {$net in $others || $net eq "vss" ? $net : [continue]}}]
+        set others [concat $listed [lmap net $others {expr {$net in $signal_order ? [continue] : $net}}]]
+    } else {
+        set listed [lmap net $phase_order {expr {$net in $others ? $net : [continue]}}]
+        set others [concat $listed [lmap net $others {expr {$net in $phase_order ? [continue] : $net}}]]
+    }
     set order [list vss vdda {*}$others]
     if {$channel == 0} {
         lappend order vss sumn vss sump vss
     }
+    # Summing nodes, plates and the stage's own signal nodes keep an extra pitch to their neighbours
     set y $y0
     set tracks {}
+    set previous ""
     foreach net $order {
         set width [expr {$net in {vdda vss} && [llength $tracks] < 4 ? $supply_width : 0.3}]
+        if {$net in $wide_nets || $previous in $wide_nets} {
+            set y [expr {$y + $track_pitch}]
+        }
         set y [expr {$y + $width / 2.0}]
         lappend tracks [list $net $y $width]
         set y [expr {$y + $width / 2.0 + $track_pitch - 0.3}]
+        set previous $net
     }
     if {$y - $y0 > $limit} {
         error "channel $channel needs [expr {$y - $y0}] um, $limit um reserved"
@@ -634,8 +698,16 @@ proc extend_span {channel net x} {
         set track_span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     }
 }
+array set chain_span {}
 foreach request $straps {
     lassign $request channel net x y kind
+    if {$net in $chain_nets} {
+        set ty [dict get $chain_level $net]
+        paint_rect metal3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.15}]
+        via3_at $x $ty
+        lappend chain_span($net) $x
+        continue
+    }
     set ty [track_y $channel $net]
     if {$kind eq "metal6"} {
         paint_rect metal6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] [expr {$ty - 0.82}]
@@ -649,13 +721,25 @@ foreach request $straps {
     extend_span $channel $net $x
 }
 
+# Delay-chain jumpers
+foreach net $chain_nets {
+    set ty [dict get $chain_level $net]
+    set low [tcl::mathfunc::min {*}$chain_span($net)]
+    set high [tcl::mathfunc::max {*}$chain_span($net)]
+    paint_rect metal4 [expr {$low - 0.15}] [expr {$ty - 0.15}] [expr {$high + 0.15}] [expr {$ty + 0.15}]
+}
+
 # Risers join the tracks of a net across channels. Nets that reach channel
 # zero rise at the left edge; the phases and decisions, which join channels
 # one and two only, rise just right of the logic row to keep their tracks short.
 set left_riser_x 2.0
 set logic_riser_x [expr {$row2_right + 3.0}]
 set riser_nets {}
-foreach net [lsort -unique [concat [channel_nets 0] [channel_nets 1] [channel_nets 2]]] {
+# Complements rise apart from their true nets, because a pair side by side couples its own edges
+set riser_order [lsort -unique [concat [channel_nets 0] [channel_nets 1] [channel_nets 2]]]
+set complements [lsearch -all -inline -regexp $riser_order {^(bsb|dmb|dpb|dzb|fab|mmb|mnb|mpb|mzb|rob|tsb)$}]
+set riser_order [concat $complements [lmap net $riser_order {expr {$net in $complements ? [continue] : $net}}]]
+foreach net $riser_order {
     set found {}
     set channels {}
     foreach channel {0 1 2} {
