@@ -107,22 +107,29 @@ proc draw_ota {} {
 
     # Rows from the bottom, each device as {name size drain gate source bulk}; the switches
     # sit right under the flying capacitors to keep their plates short
+    # The cascodes, the core and reset switches and the output pins sit at the left end,
+    # so that the core and output nodes, which carry the whole load, stay short
+    set output_switches [concat [lrange $gate_n 11 12] [lrange $gate_p 11 12] \
+        [lrange $gate_n 8 9] [lrange $gate_p 8 9]]
+    set other_switches [concat [lrange $gate_n 10 10] [lrange $gate_n 13 14] \
+        [lrange $gate_p 10 10] [lrange $gate_p 13 14]]
     set rows [list \
         [concat $input_row {{M0 M0 tail vbn vss vss}}] \
         [concat {
-            {M10 M10 sinkp cmfb vss vss}
-            {M12 M12 sinkm cmfb vss vss}
             {M7 M7 corep vcasn sinkp vss}
             {M8 M8 corem vcasn sinkm vss}
+        } $output_switches {
+            {M10 M10 sinkp cmfb vss vss}
+            {M12 M12 sinkm cmfb vss vss}
             {MB3C MB3C vbn vcasn vbn_stack vss}
             {MB3 MB3 vbn_stack vbn vss vss}
             {MB5 MB5 vcasn vcasn vss vss}
             {MB7 MB7 vcasp vbn vss vss}
-        } [lrange $gate_n 8 end] [lrange $gate_p 8 end]] \
-        [concat $fold_row {
+        } $other_switches] \
+        [concat {
             {M5 M5 corep vcasp foldp vdda}
             {M6 M6 corem vcasp foldm vdda}
-        }] \
+        } $fold_row] \
         [concat $network {
             {MB1 MB1 ibias ibias vdda vdda}
             {MB2 MB2 vbn ibias vdda vdda}

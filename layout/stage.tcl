@@ -87,7 +87,7 @@ set chain_nets {tsdb tsd phab phad}
 # Each pair's two sides then see equal strap lengths and neighbours.
 set signal_order {startp startm dacp dacm inp inm thp thm vcm ibias vss
     xp vss xn csn vss csp cfp vss cfn outm vss outp}
-set wide_nets {sump sumn outp outm cfp cfn csp csn xp xn}
+set wide_nets {sump sumn outp outm cfp cfn csp csn xp xn fa fab dp dpb dm dmb}
 
 # Channels one and two: the DAC and feedback phases alternate with the input selects,
 # which hold still while the loop runs, so that no two phase tracks that switch
@@ -503,7 +503,8 @@ if {[dict get $counts csp] != $cs_units || [dict get $counts csn] != $cs_units |
 }
 
 # Dummy ring: left and right columns and the top row, both plates on one
-# TopMetal1 frame tied to vss
+# TopMetal1 frame tied to vss, which stops at the dummies' own top plates on
+# the array side to keep its distance from the summing nodes
 set ring_units {}
 for {set row 0} {$row < 12} {incr row} {
     lappend ring_units [list 0 $row w] [list 9 $row e]
@@ -518,23 +519,23 @@ foreach unit $ring_units {
     switch $direction {
         w {
             paint_rect metal5 [expr {$ux - 3.91}] [expr {$uy - 0.75}] [expr {$ux - 2.6}] [expr {$uy + 0.75}]
-            paint_rect metal6 [expr {$ux - 4.32}] [expr {$uy - 3.2}] [expr {$ux + 2.2}] [expr {$uy + 3.2}]
+            paint_rect metal6 [expr {$ux - 4.32}] [expr {$uy - 3.2}] [expr {$ux + 1.8}] [expr {$uy + 3.2}]
             if {$row == 11} {
-                paint_rect metal6 $ux [expr {$uy - 2.2}] [expr {$ux + 3.2}] [expr {$uy + 3.2}]
+                paint_rect metal6 $ux [expr {$uy - 1.8}] [expr {$ux + 3.2}] [expr {$uy + 3.2}]
             }
             via5_at [expr {$ux - 3.5}] $uy
         }
         e {
             paint_rect metal5 [expr {$ux + 2.6}] [expr {$uy - 0.75}] [expr {$ux + 3.91}] [expr {$uy + 0.75}]
-            paint_rect metal6 [expr {$ux - 2.2}] [expr {$uy - 3.2}] [expr {$ux + 4.32}] [expr {$uy + 3.2}]
+            paint_rect metal6 [expr {$ux - 1.8}] [expr {$uy - 3.2}] [expr {$ux + 4.32}] [expr {$uy + 3.2}]
             if {$row == 11} {
-                paint_rect metal6 [expr {$ux - 3.2}] [expr {$uy - 2.2}] $ux [expr {$uy + 3.2}]
+                paint_rect metal6 [expr {$ux - 3.2}] [expr {$uy - 1.8}] $ux [expr {$uy + 3.2}]
             }
             via5_at [expr {$ux + 3.5}] $uy
         }
         n {
             paint_rect metal5 [expr {$ux - 0.75}] [expr {$uy + 2.6}] [expr {$ux + 0.75}] [expr {$uy + 3.91}]
-            paint_rect metal6 [expr {$ux - 3.2}] [expr {$uy - 2.2}] [expr {$ux + 3.2}] [expr {$uy + 4.32}]
+            paint_rect metal6 [expr {$ux - 3.2}] [expr {$uy - 1.8}] [expr {$ux + 3.2}] [expr {$uy + 4.32}]
             via5_at $ux [expr {$uy + 3.5}]
         }
     }
@@ -584,7 +585,7 @@ foreach device $logic_mos {
     if {$device ni $blocks} {lappend others $device}
 }
 set logic_mos [concat $others $blocks]
-set channel1_height 40.0
+set channel1_height 48.0
 set row2_y [expr {$row1_y + $row1_height + 3.0 + $channel1_height + 3.0}]
 
 # Follow every ringless nMOS with a ringed one, for the latch-up tie distance
@@ -650,7 +651,8 @@ proc layout_channel {channel y0 limit} {
     if {$channel == 0} {
         lappend order vss sumn vss sump vss
     }
-    # Summing nodes, plates and the stage's own signal nodes keep an extra pitch to their neighbours
+    # Summing nodes, plates, the stage's own signal nodes and the phases that start the
+    # amplify phase keep an extra pitch to their neighbours
     set y $y0
     set tracks {}
     set previous ""
@@ -709,14 +711,19 @@ foreach request $straps {
         continue
     }
     set ty [track_y $channel $net]
+    set upper [expr {$net in {sump sumn}}]
     if {$kind eq "metal6"} {
         paint_rect metal6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] [expr {$ty - 0.82}]
         via5_at $x $ty
-        via4_at $x $ty
+        if {!$upper} {via4_at $x $ty}
     } else {
         set end [expr {$ty > $y ? $ty + 0.15 : $ty - 0.15}]
         paint_rect metal3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $end
         via3_at $x $ty
+        if {$upper} {
+            paint_rect metal4 [expr {$x - 0.15}] [expr {$ty - 0.3}] [expr {$x + 0.15}] [expr {$ty + 0.3}]
+            via4_at $x $ty
+        }
     }
     extend_span $channel $net $x
 }
@@ -774,7 +781,8 @@ foreach net $riser_order {
 }
 if {$logic_riser_x > $row1_right} {error "logic row too long for its risers"}
 
-# Tracks; supplies and shields run the full width
+# Tracks; supplies and shields run the full width. The summing nodes run on Metal5,
+# a level above their Metal4 shields and the straps that cross them.
 foreach channel {0 1 2} {
     foreach track $channel_track($channel) {
         lassign $track net y width
@@ -787,7 +795,8 @@ foreach channel {0 1 2} {
         } else {
             continue
         }
-        paint_rect metal4 [expr {$low - 0.15}] [expr {$y - $width / 2.0}] [expr {$high + 0.15}] [expr {$y + $width / 2.0}]
+        set layer [expr {$net in {sump sumn} ? "metal5" : "metal4"}]
+        paint_rect $layer [expr {$low - 0.15}] [expr {$y - $width / 2.0}] [expr {$high + 0.15}] [expr {$y + $width / 2.0}]
     }
 }
 
