@@ -105,14 +105,15 @@ proc draw_ota {} {
         lappend network $n $p
     }
 
-    # Rows from the bottom, each device as {name size drain gate source bulk}; the switches
-    # sit right under the flying capacitors to keep their plates short
-    # The cascodes, the core and reset switches and the output pins sit at the left end,
-    # so that the core and output nodes, which carry the whole load, stay short
+    # Core and reset switches beside the cascodes at the left end, next to the output pins,
+    # because the core and output nodes carry the whole load of the stage
     set output_switches [concat [lrange $gate_n 11 12] [lrange $gate_p 11 12] \
         [lrange $gate_n 8 9] [lrange $gate_p 8 9]]
     set other_switches [concat [lrange $gate_n 10 10] [lrange $gate_n 13 14] \
         [lrange $gate_p 10 10] [lrange $gate_p 13 14]]
+
+    # Rows from the bottom, each device as {name size drain gate source bulk}; the switches
+    # sit right under the flying capacitors to keep their plates short
     set rows [list \
         [concat $input_row {{M0 M0 tail vbn vss vss}}] \
         [concat {
@@ -162,11 +163,10 @@ proc draw_ota {} {
     # Load the placement and wiring procedures
     source [file join layout cell_engine.tcl]
 
-    # Inputs between supplies, outputs beside a supply or a quiet bias, and each
-    # phase apart from its complement. The sense
-    # capacitors hang on the outputs inside the cell, because a separate pair of
-    # sense ports ran the cell's height side by side and loaded each output with
-    # about 100 fF, 44 fF of it to the other output.
+    # Inputs between supplies, outputs beside a supply or a quiet bias, and each phase
+    # apart from its complement. The sense capacitors hang on the outputs inside the
+    # cell, because a separate pair of sense ports ran the cell's height side by side
+    # and loaded each output with about 100 fF, 44 fF of it to the other output.
     set ports {
         outp bottom vdda bottom inp bottom vss bottom inm bottom vcm bottom outm bottom
         ibias bottom cmr top cma top rst top cmrb top cmab top rstb top
