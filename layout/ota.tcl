@@ -80,9 +80,9 @@ proc draw_ota {} {
         refresh_p_gate cmfb_n cmfb_p flyp_gate vbn_filtered cmr  cmrb
         refresh_m_out  cmfb_n cmfb_p flym_out  vcm_filtered cmr  cmrb
         refresh_m_gate cmfb_n cmfb_p flym_gate vbn_filtered cmr  cmrb
-        apply_p_out    cmfb_n cmfb_p flyp_out  scp          cma  cmab
+        apply_p_out    cmfb_n cmfb_p flyp_out  outp         cma  cmab
         apply_p_gate   cmfb_n cmfb_p flyp_gate cmfb         cma  cmab
-        apply_m_out    cmfb_n cmfb_p flym_out  scm          cma  cmab
+        apply_m_out    cmfb_n cmfb_p flym_out  outm         cma  cmab
         apply_m_gate   cmfb_n cmfb_p flym_gate cmfb         cma  cmab
         reset_p        rst_n  rst_p  outp      vcm          rst  rstb
         reset_m        rst_n  rst_p  outm      vcm          rst  rstb
@@ -105,24 +105,32 @@ proc draw_ota {} {
         lappend network $n $p
     }
 
+    # Core and reset switches beside the cascodes at the left end, next to the output pins,
+    # because the core and output nodes carry the whole load of the stage
+    set output_switches [concat [lrange $gate_n 11 12] [lrange $gate_p 11 12] \
+        [lrange $gate_n 8 9] [lrange $gate_p 8 9]]
+    set other_switches [concat [lrange $gate_n 10 10] [lrange $gate_n 13 14] \
+        [lrange $gate_p 10 10] [lrange $gate_p 13 14]]
+
     # Rows from the bottom, each device as {name size drain gate source bulk}; the switches
     # sit right under the flying capacitors to keep their plates short
     set rows [list \
         [concat $input_row {{M0 M0 tail vbn vss vss}}] \
         [concat {
-            {M10 M10 sinkp cmfb vss vss}
-            {M12 M12 sinkm cmfb vss vss}
             {M7 M7 corep vcasn sinkp vss}
             {M8 M8 corem vcasn sinkm vss}
+        } $output_switches {
+            {M10 M10 sinkp cmfb vss vss}
+            {M12 M12 sinkm cmfb vss vss}
             {MB3C MB3C vbn vcasn vbn_stack vss}
             {MB3 MB3 vbn_stack vbn vss vss}
             {MB5 MB5 vcasn vcasn vss vss}
             {MB7 MB7 vcasp vbn vss vss}
-        } [lrange $gate_n 8 end] [lrange $gate_p 8 end]] \
-        [concat $fold_row {
+        } $other_switches] \
+        [concat {
             {M5 M5 corep vcasp foldp vdda}
             {M6 M6 corem vcasp foldm vdda}
-        }] \
+        } $fold_row] \
         [concat $network {
             {MB1 MB1 ibias ibias vdda vdda}
             {MB2 MB2 vbn ibias vdda vdda}
@@ -136,14 +144,14 @@ proc draw_ota {} {
             {CFM2 unit flym_gate flym_out}
             {CFP3 unit flyp_gate flyp_out}
             {CFM3 unit flym_gate flym_out}
-            {CSP1 unit cmfb scp}
-            {CSM1 unit cmfb scm}
-            {CSP2 unit cmfb scp}
-            {CSM2 unit cmfb scm}
-            {CSP3 unit cmfb scp}
-            {CSM3 unit cmfb scm}
-            {CSP4 unit cmfb scp}
-            {CSM4 unit cmfb scm}
+            {CSP1 unit cmfb outp}
+            {CSM1 unit cmfb outm}
+            {CSP2 unit cmfb outp}
+            {CSM2 unit cmfb outm}
+            {CSP3 unit cmfb outp}
+            {CSM3 unit cmfb outm}
+            {CSP4 unit cmfb outp}
+            {CSM4 unit cmfb outm}
             {CQC filter vcm_filtered vss}
             {CQN filter vbn_filtered vss}
         } \
@@ -155,10 +163,13 @@ proc draw_ota {} {
     # Load the placement and wiring procedures
     source [file join layout cell_engine.tcl]
 
-    # Inputs between supplies, each output three pins from its input
+    # Inputs between supplies, outputs beside a supply or a quiet bias, and each phase
+    # apart from its complement. The sense capacitors hang on the outputs inside the
+    # cell, because a separate pair of sense ports ran the cell's height side by side
+    # and loaded each output with about 100 fF, 44 fF of it to the other output.
     set ports {
-        outp bottom scp bottom vdda bottom inp bottom vss bottom inm bottom ibias bottom
-        scm bottom outm bottom vcm bottom cmr top cmrb top cma top cmab top rst top rstb top
+        outp bottom vdda bottom inp bottom vss bottom inm bottom vcm bottom outm bottom
+        ibias bottom cmr top cma top rst top cmrb top cmab top rstb top
     }
 
     # Summing nodes, fold and output nodes and the common-mode control run between grounded
@@ -169,7 +180,7 @@ proc draw_ota {} {
     # Matched nets get equal track spans and equal wire lengths
     set groups {
         {foldp foldm} {corep corem} {outp outm} {sinkp sinkm} {inp inm}
-        {flyp_gate flym_gate} {flyp_out flym_out} {scp scm}
+        {flyp_gate flym_gate} {flyp_out flym_out}
     }
     return [::chep_cell::build chep_ota $sizes $rows $ports $sensitive $spread $groups]
 }
