@@ -2,10 +2,9 @@
 
 .include chep_fixture.inc
 
-* A reltol of 1e-3 stopped a start with a time step too small. At 5e-4 the first 2.5 us of start
-* case 1 took 15% fewer Newton iterations than at 3e-4, with the same figures. KLU halves the
-* matrix time of this transient.
-.option reltol=5e-4 klu
+* With trapezoidal integration a reltol of 5e-4 stopped start case 1 at ff_3v6_m40 mid-run with a
+* time step too small, and 3e-4 ran it through. KLU halves the matrix time of this transient.
+.option reltol=3e-4 klu
 
 * start case: 1 shorted capacitors, 2 positive rail, 3 negative rail, 4 common-mode rail,
 * 5 beyond the range after a normal start

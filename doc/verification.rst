@@ -123,9 +123,12 @@ About 80% of each transient is spent evaluating the PSP devices, so the CPU time
    * - trapezoidal integration instead of gear (kept)
      - start case 1, whole run
      - 62,565 against 88,617 iterations, 710 s against 970 s, the same periods, decisions and bit errors
-   * - reltol 5e-4 instead of 3e-4 in the start-up and loop benches (kept)
-     - start case 1, first 2.5 us, trapezoidal
-     - 26,912 against 31,503 iterations, the same periods, decisions and bit errors, and a DAC spread of 0.761 against 0.744 mV
+   * - reltol 5e-4 instead of 3e-4 in the start-up and loop benches
+     - start case 1, first 2.5 us, trapezoidal, and all twenty start runs
+     - 26,912 against 31,503 iterations, the same periods, decisions and bit errors, and a DAC spread of 0.761 against 0.744 mV. Of the twenty start runs, start case 1 at ff_3v6_m40 stopped at 2.81 us with "timestep too small" (node ibias). At 3e-4 that run went through (65,541 iterations), and so did gear at 5e-4 (79,595). Not kept.
+   * - trapezoidal integration with xmu=0.4 (damped), reltol 5e-4
+     - start case 1 at ff_3v6_m40
+     - stopped at 4.4 ns during the supply ramp with "timestep too small". Not kept.
    * - reltol 1e-3, or chgtol 1e-13, in the stage bench
      - stage bench, trapezoidal
      - 16,333 and 16,938 iterations against 27,005, but slopes moved by up to 0.005 and 0.004. Not kept.

@@ -825,6 +825,21 @@ foreach net $stage_ports {
     if {!$placed} {error "port $net has no track"}
 }
 
+# Net names at the left end of each inner net's first track, so that the extraction
+# keeps the schematic's names
+foreach channel {0 1 2} {
+    foreach track $channel_track($channel) {
+        lassign $track net y width
+        if {$net in $stage_ports || [info exists named($net)]} continue
+        if {![info exists track_span($channel,$net)]} continue
+        set low [lindex $track_span($channel,$net) 0]
+        set layer [expr {$net in {sump sumn} ? "metal5" : "metal4"}]
+        box [snap [expr {$low - 0.15}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$low + 0.15}]]um [snap [expr {$y + 0.1}]]um
+        label $net c $layer
+        set named($net) 1
+    }
+}
+
 puts [format "stage: %.1f x %.1f um, %d risers, logic row ends at %.1f um" $right_edge $top_edge [llength $riser_nets] $row2_right]
 
 # Write the layout
