@@ -3,7 +3,9 @@
 .param xha=0.25 xhb=0.25 xla=-0.25 xlb=-0.25
 
 * Keep reltol at 1e-4, because at 1e-3 the latch regeneration takes 0.1 ns steps and can stall.
-.option reltol=1e-4
+* Gear integration, because with trapezoidal integration 2 of 50 samples with narrow input devices
+* stopped at the first decision with a time step too small.
+.option reltol=1e-4 method=gear
 
 * ladder taps and bias
 xbias vss ibias iladder nc_a nc_b bias

@@ -70,7 +70,7 @@ Ladder droop at the end of the amplify phase
    At ss_2v7_125 Vref sat 2.3 to 3.6 mV below its resting value at the end of the amplify phase, and the shortfall grew with the DAC kick, which cost about 0.006 of slope on the outer branches. The DAC charge settles through the string, whose middle tap also carries the sampling network of the next stage. The ladder now runs at 200 uA with 625 Ohm segments, which halved the variation across a branch.
 
 Tap differences that follow the decisions
-   The loop's thp - thm and dacp - dacm varied by 0.26 and 1.04 mV (standard deviation) from decision to decision at tt with the 150 uA ladder (start case 1, first 2.5 us), while their ratio stayed at 0.25 within 2.5 ppm. The whole string scales together, so its current follows the DAC charge drawn at the top tap. The gate of the ladder's PMOS mirror moved with it (correlation -0.99), but a 1 pF capacitor from that gate to vdda changed the DAC spread only to 1.02 mV, so the gate is not the slow node and the capacitor was not kept. With the 200 uA ladder the DAC spread is under 1 mV (start runs on the schematic stage: 0.53 mV at ff_3v6_m40 case 2, 0.97 mV at ss_2v7_m40 case 3, 1.00 mV at ss_2v7_125 case 5). The sign-off figures are in the verification notes.
+   The loop's thp - thm and dacp - dacm varied from decision to decision while their ratio stayed at 0.25 within a few ppm, so the whole string current moved with the DAC charge drawn at the top tap. With the 200 uA ladder the DAC spread was 0.73 to 0.80 mV at tt and 1.00 to 1.11 mV at ss_2v7_125 and ss_2v7_m40 (start runs on the schematic stage), above the 1 mV aim, and the mean of dacp - dacm drifted up to 17 mV after the release of rst. Each DAC kick on dacp reached the mirror gate through the gate-drain capacitance of the 200 um output device, and the gate recovers over tens of nanoseconds. For a fixed mirror ratio the charge error does not depend on the gate capacitance, which is why 1 pF from the gate to vdda did not help. Capacitors on the taps made it worse (3.5 mV with 10 pF from dacp to dacm, 1.1 mV with 10 pF from vcm to vss), because the string then recovers more slowly than a phase. With the output device replaced by an ideal 200 uA source the spread fell from 0.74 to 0.55 mV at tt (start case 1, first 2.5 us), which is the string's own recovery. The output device now has a cascode (200u/0.5u) matched in the input branch, biased by a diode at 10 uA that a 2.5 uA copy of the mirror feeds through a 1:4 NMOS mirror. Both devices of the output keep 0.11 V or more above their saturation voltage with dacp at 1.93 V from 2.7 V at ss_2v7_125. The spread is now 0.57 mV at tt and 0.67 to 0.89 mV at the slow corners in the same short runs, and the drift after release is -1.9 to -3.6 mV. Vref moved by at most 0.4% at every corner and crossing, and the supply grows by about 14 uA. At ss_2v7_125 the taps still settle by 1 to 2 mV when rst is released, because the cascode bias comes up only after the mirror's own sink.
 
 Cheaper load in the stage bench converged poorly
    A stage bench whose next stage was only its input network (input select, comparators, Cs, Cf and switches, phases from the bench) took 7.4 Newton iterations a time point instead of 3.7 and about three times the CPU time, and moved slope_hi by 0.002. The stage bench keeps the whole next stage as its load.
@@ -115,4 +115,7 @@ Long phase and decision wiring in the stage
    The first extracted stage made no decisions and gave a middle-branch slope of about 2.05, because every net rose at the far left of the stage and the phase tracks ran 300 to 600 um with complementary pairs side by side. The risers now stand next to the logic row with the drivers at its right end, the comparators sit beside the input selects, complements are kept apart and the track pitch is 1.1 um.
 
 Extracted stage slope at the slow corners
-   The drawn stage misses its slope at ss_2v7_125 (upper branch about 1.5 to 1.6, middle about 1.8) and on the upper branch at ss_2v7_m40 (1.891), and meets it at tt and ff_3v6_m40, in `signoff run signoff/stage.toml`. Every branch keeps its expected number of points, so the comparators still classify the inputs. Waveforms of the extracted stage at ss_2v7_125, set beside the schematic's, show where the time goes. bs falls 18.4 ns after ts instead of 3.3 ns, and fa rises 23.0 ns after ph2 instead of 4.1 ns, so the amplify phase starts about 19 ns late. The next stage's bottom plates then land 6.4 ns after the feedback switch has closed, and ts rises 8.4 ns before fa falls. The summing nodes are still 10 to 26 mV apart at the end of the amplify phase, against under 0.4 mV in the schematic. The cause is the wiring on the internal nodes of stage_logic's two skewed delay chains (tsdb, tsd, phab, phad). Each reaches a track in the top channel through a strap that runs about 50 um beside the gate strap of its own device, which gives it 40 to 50 fF, 14 to 18 fF of that to the chain's own input or output. The chain devices are 0.3 um wide and sized for a few femtofarads. On a copy of the tree, jumpers on Metal4 inside the logic row brought these nodes to 9 to 13 fF, with DRC and LVS still clean. The slopes then came to 1.946 to 1.954 at tt and 1.942 to 1.952 at ss_2v7_m40. At ss_2v7_125 the upper branch still reached only 1.875, because its first point, which starts from the largest kick, does not settle (closed-loop time constant about 10.5 ns against 6.9 ns in the schematic). With the chain wiring removed from the extracted netlist the branch reached 1.902. With the wiring of the output, plate and summing nets removed as well it reached 1.942. The next layout pass must therefore keep the chain nodes inside the logic row and shorten or shield the output, plate and summing-node routing. Until then signoff/chep.toml simulates the schematic stage, and the row stands in signoff/pending.
+   The drawn stage missed its slope at ss_2v7_125 (upper branch about 1.5 to 1.6, middle about 1.8) and on the upper branch at ss_2v7_m40 (1.891). Two causes were found. The internal nodes of stage_logic's skewed delay chains (tsdb, tsd, phab, phad) reached the top channel through straps beside their own gate straps, about 45 fF each, which delayed bs and fa by about 19 ns at ss_2v7_125. They now stay inside the logic row on Metal4 jumpers, and each chain sits with the gates that it drives at the right end of the row, which leaves 7.4 to 8.5 fF a node. With that alone the upper branch reached 1.875, because the output side carried about twice the schematic's estimated wiring and the first point of the branch did not settle. The OTA's separate sense-capacitor ports ran the cell's height side by side (outp 176 fF, 50 fF of it to outm), the comparators' input and reference tracks lay side by side (xp 230 fF, 60 fF to xn), and channel zero put the two sides' plates next to each other. The sense capacitors now hang on the outputs inside the OTA, the OTA's cascodes and core switches sit next to its output pins, the comparators' sampling gates sit next to their shielded input pins, and channel zero runs the pairs xp and xn, csn and csp, cfp and cfn, outm and outp apart on grounded tracks with a spare pitch. The plate straps run on Metal3, the top-plate spine is 1.64 um wide, and the summing tracks run on Metal5 above their shields. outp now carries 96 fF (5.3 fF to outm) and xp 163 fF (0.6 fF to xn). `make pex` then gave 1.9146 to 1.9492 at ss_2v7_125, 1.9441 to 1.9531 at tt, 1.9481 to 1.9510 at ss_2v7_m40 and 1.9474 to 1.9522 at ff_3v6_m40, on signoff's own extraction with one device a finger and the ladder before its cascode. The upper branch at ss_2v7_125 stays the lowest, with a settling time constant of about 9 ns. Removing the remaining wiring of one net group from the extracted netlist raised it most for the Cs plates (1.9275), whose charge also settles through the ladder, so a next pass would shorten the bs and DAC switch wiring and the column straps first.
+
+Start overshoot on the drawn stage at ss_2v7_125
+   With the extracted stage in every bench (sign-off run E), free_run_peak_state reached 1.103 to 1.108 at ss_2v7_125 in all five start cases, against 1.1, while the schematic stage gave 0.93 to 0.99 there. In start case 1 stage A's first amplify phase after the release ends at -0.40 V instead of a few millivolts (0.018 V at tt, -0.031 V at ss_2v7_m40), because its first decision is +1 on a near-zero input. The next amplify phase then ends at -0.61 V, which is the peak, and the loop settles into its usual orbit after that (largest state after 0.9 us 0.95 to 1.00 in start cases 1 to 4). The start also takes 4.7 to 5.5 periods there against 3.0 to 4.0. The comparators are held precharged by NOR(phs, hold) until the release, so the first clock pulse after the release, which the drawn stage delays most at slow and hot, is the suspect. The cause is not confirmed yet, and the row stands in signoff/pending.

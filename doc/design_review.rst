@@ -116,13 +116,13 @@ The Verification and Layout sections of the plan were rewritten after the whole 
    * - D2
      - CI does not close. The measured rates give 410 to 480 CPU-minutes, and two cores take far more than CI's 120 minutes.
      - high
-     - The startup bench makes one start a run, so that its twenty runs go side by side. The long transients use KLU and a 2 ns step limit, and the stage bench reltol 3e-4. The loop bench is listed first, so that the longest run starts first.
-     - CPU time per bench, summed CPU and wall time of the last CI run in the verification notes.
+     - The startup bench makes one start a run, so that its twenty runs go side by side. The transients use trapezoidal integration, and the long ones KLU, reltol 3e-4 and a 2 ns step limit. The benches simulate an extraction of the drawn stage whose parallel fingers are merged into one device each. .ci/run starts every run of the whole design at once and raises the loop's priority, so that the longest run never waits for a core.
+     - CPU time per bench, summed CPU and wall time of sign-off run E in the verification notes. Run E took 95 minutes on eight cores, over the 60-minute limit, and the 200-period loop alone sets about 78 minutes of it.
    * - D3
      - The summing-node budget ignored coupling, which changes the capacitor ratio directly (about 0.004 of slope per fF to its own output).
      - high
      - Coupling is budgeted apart from capacitance to ground. `make pex` prints each summing node's capacitance to ground and its coupling to both outputs and to the other side's plates beside the extracted slope.
-     - `make pex` and the row stage_slope_extracted at every corner. On the extraction of sign-off run D, each summing node couples at most 0.18 fF to either output and 0.99 fF (sump) and 0.90 fF (sumn) to the other side's plates, within the 1 fF budget. Their capacitance to ground is 66.3 fF (sump) and 54.3 fF (sumn), over the 50 fF aim and 12 fF apart. stage_slope_extracted is missed at the slow corners, for reasons that lie elsewhere (see the design notes), and stands in signoff/pending.
+     - `make pex` and the row stage_slope_extracted at every corner. On the drawn stage of sign-off run E (`make pex CORNER=ss_2v7_125`), each summing node couples at most 0.092 fF to either output and 0.82 fF (sump) and 0.76 fF (sumn) to the other side's plates, within the 1 fF budget. Their capacitance to ground is 45.3 fF (sump) and 40.6 fF (sumn), under the 50 fF aim, and 4.7 fF apart because the positive columns sit next to the dummy ring. Run D's drawing had 66.3 and 54.3 fF. stage_slope_extracted is met at every corner in run E.
    * - D4
      - signoff/stage.toml cannot pass with the stage bench as built, because the bench instantiates the undrawn bias and ladder.
      - high
@@ -149,8 +149,8 @@ Circuit review of the landed loop
    * - C1
      - The loop bench's tap deviations (44.6 and 44.1 mV) mix the common-mode shift of the ladder with the differential errors that move the map, so the 0.5 mV threshold aim of R5 is neither met nor shown missed.
      - medium
-     - The loop and startup benches print, just before every falling phase edge of the closed loop, the ratio of thp - thm to dacp - dacm with its spread, and the shift from release and the spread of each difference.
-     - Sign-off run D, startup bench, all 20 start runs: tap_ratio 0.2500 with a spread of 0.5 to 2.0 ppm, thp - thm spread 0.13 to 0.27 mV (within the 0.5 mV aim of R5), dacp - dacm spread 0.53 to 1.07 mV, over 1 mV (0.1% of Vref) in four runs at ss_2v7_125 and ss_2v7_m40. Because the ratio holds, the whole string scales with the DAC charge drawn at its top tap. A 1 pF capacitor on the gate of the ladder's mirror did not cure it, so the slow node is not found yet and the DAC spread stays open. The 200 uA ladder took the spread at tt from 1.04 to 0.71 to 0.80 mV (design notes).
+     - The loop and startup benches print, just before every falling phase edge of the closed loop, the ratio of thp - thm to dacp - dacm with its spread, and the shift from release and the spread of each difference. A cascode on the ladder's mirror keeps the DAC kicks off its gate.
+     - The slow node is the gate of the ladder's PMOS mirror, which each DAC kick reaches through the output device's gate-drain capacitance. The output device now has a matched cascode with its own low-voltage bias (design notes). Sign-off run E, startup bench, all 20 start runs: tap_ratio 0.2500 with a spread of 2.7 to 6.2 ppm, thp - thm spread 0.20 to 0.50 mV (at the 0.5 mV aim of R5 at ss_2v7_125), dacp - dacm spread 0.77 to 1.98 mV, over 1 mV (0.1% of Vref) in the 15 runs at tt, ss_2v7_125 and ss_2v7_m40. Short start runs on the schematic stage with the cascoded ladder gave 0.57 mV at tt and 0.67 to 0.89 mV at the slow corners, so the drawn stage adds the rest. Its DAC switching comes later and its Cs plates carry more wiring than the schematic's estimate, and the plates were also the largest wiring term of the extracted slope at ss_2v7_125 (design notes). The DAC spread stays open.
    * - C2
      - The loop bench released rst at 350 ns, earlier than the README asks, and its common-mode error after release came from that.
      - low

@@ -1,9 +1,9 @@
 Verification
 ============
 
-Every locked row of the specification has its bench in signoff/chep.toml, and `signoff run signoff/chep.toml` runs them at the four corners of the lock (tt, ss_2v7_125, ss_2v7_m40, ff_3v6_m40), with fixed-seed mismatch samples where a row asks for them. These runs simulate the schematic: transistors on sg13_hv devices, the kit's rppd and cap_cmim, junction areas from the kit's subcircuits and the estimated wire loads of spice/stage.spice and spice/chep.spice.
+Every locked row of the specification has its bench in signoff/chep.toml, and `signoff run signoff/chep.toml` runs them at the four corners of the lock (tt, ss_2v7_125, ss_2v7_m40, ff_3v6_m40), with fixed-seed mismatch samples where a row asks for them. Every bench that instantiates the stage (stage, startup and loop) simulates the drawn stage, extracted from its layout with capacitance only. The other blocks are transistors on sg13_hv devices from their schematics, with the kit's rppd and cap_cmim, junction areas from the kit's subcircuits and the estimated wire loads between the blocks in spice/chep.spice. The comparator and loopgain benches simulate the leaf schematics.
 
-The stage is drawn (layout/stage.tcl), and signoff/stage.toml signs the drawn stage off on its own: DRC in the kit's KLayout deck, LVS with Magic and netgen against spice/stage.spice without its estimated wire loads, and the row stage_slope_extracted on the extracted netlist (capacitance only) at the four corners. The extracted stage misses that row at the two slow corners (see the design notes), so signoff/chep.toml does not give the stage its layout yet, and its benches still simulate the schematic stage.
+The stage is drawn (layout/stage.tcl), and signoff/stage.toml signs the drawn stage off on its own: DRC in the kit's KLayout deck, LVS with Magic and netgen against spice/stage.spice, and the row stage_slope_extracted on the extracted netlist at the four corners. Both configurations simulate the same extraction, build/layout/stage_extracted.spice, which `make layout-gds` writes with Magic (layout/extract.tcl). It merges the parallel fingers of each device into one device with a multiplier and marks every transistor as drawn (pre_layout=0), so that the models leave out the overlap and fringe capacitance that the extraction already holds. signoff checks that it matches the schematic and holds Magic's capacitance.
 
 Benches
 -------
@@ -15,10 +15,10 @@ Benches
      - What it simulates
      - Figures
    * - stage
-     - Stage A with the real ladder and bias, loaded by a copy of stage B that samples it. Thirteen inputs from -0.45 V to +0.45 V, one a period, driven through 500 ohm around the ladder's VCM. KLU, reltol 3e-4 and a 2 ns step limit. signoff/stage.toml runs the same deck on the drawn stage, with the bias, the ladder and the next stage's leaves as plain netlists.
+     - Stage A with the real ladder and bias, loaded by a copy of stage B that samples it, both drawn and extracted. Thirteen inputs from -0.45 V to +0.45 V, one a period, driven through 500 ohm around the ladder's VCM. KLU, reltol 3e-4 and a 2 ns step limit. signoff/stage.toml runs the same deck, with the bias and the ladder as plain netlists.
      - slope once per branch, slope_lo, slope_mid, slope_hi, offset of each branch in % of full scale
    * - comparator
-     - Both comparators of a stage on the real threshold taps, signal through 2 kOhm, trip points by bisection to 0.1 mV, each step read at a fixed time.
+     - Both comparators of a stage on the real threshold taps, signal through 2 kOhm, trip points by bisection to 0.1 mV, each step read at a fixed time. Gear integration.
      - offset_hi_mv, offset_lo_mv, trip_hi_v, trip_lo_v, vref_v
    * - loopgain
      - The OTA in the amplify configuration, loaded by the next stage's input network, with the stage's own Cs, Cf and switches from spice/sc_network.spice. Bias from the sampling phase held by bench-only high-value paths, loops broken by voltage and current injection, no transient operating point.
@@ -49,18 +49,18 @@ Planted faults
    * - comparator_input_width
      - The comparator's four input devices drawn 1.2 um wide instead of 12 um (tests/faults/comparator_input_width.patch).
      - Row comparator_offset_high, 50 mismatch samples at tt.
-     - Offset sigma 13.7 mV (high) and 11.0 mV (low) against the 8 mV limit, bench finished in every sample. 29 CPU-minutes for the 50 samples on a shared machine. Caught again in sign-off run D (faults check, 249 s).
+     - Offset sigma 13.7 mV (high) and 11.0 mV (low) against the 8 mV limit, bench finished in every sample. 29 CPU-minutes for the 50 samples on a shared machine. Caught again in sign-off run D (faults check, 249 s). In sign-off run E, with trapezoidal integration, 2 of its 50 samples stopped with a time step too small, the row gave no value and the faults check failed. With gear integration, as the bench now has it, all 50 samples ran on a copy and gave 14.69 and 14.71 mV (2,137 CPU-seconds).
    * - cs_unit
      - One Cs unit of the positive side left out of the drawn array (tests/faults/cs_unit.patch).
      - LVS of signoff/stage.toml.
-     - LVS fails with the positive Cs array at 288 um2 of cap_cmim in the layout against 304 um2 in the schematic, and the drawing and extraction run through. About a minute of CPU. Caught again in sign-off run D (faults check, 85 s).
+     - LVS fails with the positive Cs array at 288 um2 of cap_cmim in the layout against 304 um2 in the schematic, and the drawing and extraction run through. About a minute of CPU. Caught again in sign-off run D (faults check, 85 s) and in run E on the current drawing (206 s).
 
 The threshold-tap fault waits for the model, and the XOR-4 spacing fault for chep_post (signoff/pending). The range guard is covered by start case 5 at every corner, which is too long a run to repeat for a fault.
 
 CPU time
 --------
 
-Sign-off run D (see the README) ran both configurations side by side on the eight cores of the development machine, after a first attempt that started the runs in signoff's own order was stopped. signoff starts the runs of a configuration in the order of the specification's rows, which puts the 200-period loop last, and at eight runs at a time the loop would only have started after about an hour. .ci/run therefore starts every run of signoff/chep.toml at once (`-j 100`) and raises the loop's priority so that it keeps a core of its own, and signoff/stage.toml runs beside it on two cores. The CPU time of one run comes from single runs of this tree on the same machine, except the loop, whose CPU time was read from the process itself in run D.
+Sign-off run E (see the README) ran both configurations side by side on the eight cores of the development machine. signoff starts the runs of a configuration in the order of the specification's rows, which would put the 200-period loop last, so .ci/run starts every run of signoff/chep.toml at once (`-j 100`) and raises the loop's priority so that it keeps a core of its own, while signoff/stage.toml runs beside it two runs at a time. The CPU times of the start-up and loop runs were read from each ngspice process every 10 s during run E. The others come from single runs of the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -70,35 +70,33 @@ Sign-off run D (see the README) ran both configurations side by side on the eigh
      - CPU time of one run
      - CPU time in a sign-off
    * - stage (signoff/chep.toml)
-     - 4 corners and 20 mismatch samples at tt
-     - 5 to 6 minutes
-     - about 130 minutes
+     - 4 corners and 20 mismatch samples at tt, extracted stage
+     - 2.5 to 3.5 minutes (153 s at ss_2v7_125 in `make pex`, 212 s at tt)
+     - about 75 minutes
    * - comparator
      - 50 mismatch samples at tt, and 50 more for the planted fault
-     - about 0.5 minute
-     - about 50 minutes
+     - about 41 s with gear integration (2,111 CPU-seconds for the 50 samples and the corner run)
+     - about 70 minutes
    * - loopgain
      - 4 corners
      - 15 to 25 s
      - about 1.5 minutes
    * - startup
-     - 5 start cases at 4 corners
-     - 17 to 21 minutes (4.75 to 5.75 us)
-     - about 370 minutes
+     - 5 start cases at 4 corners, extracted stage
+     - 12.4 to 14.2 minutes for cases 1 to 4, 15.3 to 20.2 minutes for case 5
+     - 296 minutes
    * - loop
-     - tt
-     - 81 minutes (25.7 us)
-     - 81 minutes
+     - tt, extracted stage
+     - 77.5 minutes (25.7 us)
+     - 77.5 minutes
    * - stage (signoff/stage.toml)
      - DRC, LVS, extraction, 4 corners on the extracted stage, and the planted fault
-     - DRC 13 minutes, LVS and extraction 7 minutes, 8 to 10 minutes a corner
-     - about 60 minutes
+     - DRC about 1 minute alone, LVS and extraction about 1 minute each, 2.5 to 4 minutes a corner
+     - about 20 minutes
 
-Run D took 86 minutes from the start of .ci/run to its end. The 200-period loop set that time: it began at once and ran for 81 minutes on its core. The other runs of signoff/chep.toml ended after about 70 minutes, and the faults check then took 4 more minutes. The drawn stage's sign-off ended after 65 minutes, including the two runs that timed out. The machine's counters give about 600 CPU-minutes for the whole run, with eight cores busy throughout. That figure includes a diagnosis that shared the machine for the first hour.
+The CPU time summed over both configurations and both faults is about 540 minutes with the comparator bench as it is now (run E itself integrated the comparator trapezoidally, at about 25 s a sample). Run E took 95 minutes from the start of .ci/run to its end. The start runs of signoff/chep.toml, the last of its other runs, had ended after 75 minutes, and the 200-period loop then ran on alone until its end at about 90 minutes, before the faults check. The drawn stage's sign-off ended after 53 minutes. A machine with two cores would need at least 270 minutes, well beyond CI's 120.
 
-The project's limit of 60 minutes on eight cores is therefore missed, and so is the 30-minute aim. A machine with two cores would need at least 300 minutes, well beyond CI's 120. Two things bound the time: the loop alone takes 81 minutes of one core, and the twenty start runs take about 370 CPU-minutes. On this machine, single runs took about twice the CPU time that the plan's figures give for the same decks, so those figures could not be repeated here.
-
-
+The project's limit of 60 minutes on eight cores is therefore missed, and so is the 30-minute aim. The loop alone sets the wall time. Trapezoidal integration, the merged extraction and the shorter comparator steps cut the CPU time of each schematic run by 25 to 45% (see below), but the extracted stage costs about 20% more per Newton iteration than the schematic stage with its estimated wire loads, because its 1,750 capacitors add to the matrix. Reltol 5e-4 in the loop would save about 15% and was not kept, because it stopped one start run with a time step too small.
 
 Time spent per run
 ~~~~~~~~~~~~~~~~~~
@@ -139,8 +137,11 @@ About 80% of each transient is spent evaluating the PSP devices, so the CPU time
      - start case 1, first 2.5 us, trapezoidal
      - 33,545 and 30,363 iterations against 31,503. The 2 ns limit is kept.
    * - bisection steps of the comparator bench with a 2 ns print step instead of 0.5 ns (kept)
-     - comparator bench at tt and ss_2v7_m40
+     - comparator bench at tt and ss_2v7_m40, trapezoidal
      - 26 and 21 s against 32 and 30 s, the same trip points, offsets and tap error
+   * - trapezoidal integration in the comparator bench
+     - 50 mismatch samples, the planted fault's 50 samples, and the crossings
+     - 2 of the fault's 50 samples stopped at the first decision with "timestep too small" in sign-off run E, and so did the crossing ff_bcs_2v7_125. With gear all of them ran, with sigma 5.67 and 5.70 mV against 5.67 and 5.69 mV. Not kept, so the comparator bench integrates with gear.
    * - parallel fingers of the extraction merged into one device each (kept)
      - stage bench on the drawn stage at tt
      - 212 s against 395 s, 256 transistor lines against 439, slopes within 0.0016
@@ -154,7 +155,7 @@ About 80% of each transient is spent evaluating the PSP devices, so the CPU time
 Crossings
 ---------
 
-`make crossings` runs each block's shortest bench once, without mismatch, at four crossings of the ranges that the lock's corners leave out. benches/crossings.toml holds these corners and the project's own rows for the block benches, and lies outside signoff/, so that CI does not run it. The figures below come from one run of `signoff sim benches/crossings.toml` with the seven benches at the four crossings, two runs at a time, on the schematics of the commit that added this section (33 CPU-minutes, 17 minutes of wall time). The stage is simulated from its schematic with estimated wire loads, as in signoff/chep.toml.
+`make crossings` runs each block's shortest bench once, without mismatch, at four crossings of the ranges that the lock's corners leave out. benches/crossings.toml holds these corners and the project's own rows for the block benches, and lies outside signoff/, so that CI does not run it. The figures below come from one run of `signoff sim benches/crossings.toml` with the seven benches at the four crossings, six runs at a time, on the commit of sign-off run E (1,991 CPU-seconds, 9 minutes of wall time). The stage is the drawn stage, extracted, as in signoff/chep.toml, and the ladder has its cascode. In that run the comparator bench still integrated trapezoidally and stopped at ff_bcs_2v7_125 with a time step too small. The comparator row below comes from a second run of that bench alone with gear integration, as the bench now has it.
 
 .. list-table::
    :header-rows: 1
@@ -165,25 +166,25 @@ Crossings
      - ss, bcs, 2.7 V, 125 C
      - ff, wcs, 3.6 V, -40 C
    * - stage: slope lo / mid / hi
-     - 1.9442 / 1.9506 / 1.9492
-     - 1.9469 / 1.9480 / 1.9468
-     - 1.9467 / 1.9472 / 1.9467
-     - 1.9435 / 1.9497 / 1.9505
+     - 1.9432 / 1.9530 / 1.9576
+     - 1.9428 / 1.9512 / 1.9480
+     - 1.9397 / 1.9499 / 1.9424
+     - 1.9444 / 1.9528 / 1.9587
    * - loopgain: pm_dm_deg, pm_cm_deg
-     - 90.6, 96.0
-     - 92.6, 99.1
-     - 95.4, 99.7
-     - 89.6, 95.6
+     - 90.6, 95.0
+     - 92.6, 98.3
+     - 95.4, 98.9
+     - 89.6, 94.6
    * - comparator: trip points (V), delay (ns)
-     - +-0.2869, 1.77
-     - +0.2371 / -0.2372, 2.58
-     - +-0.2351, 3.19
-     - +-0.2903, 1.42
+     - +-0.2863, 1.77
+     - +-0.2370, 2.57
+     - +-0.2350, 3.21
+     - +-0.2894, 1.42
    * - ladder: Vref (V)
-     - 1.1464
-     - 0.9464
-     - 0.9388
-     - 1.1594
+     - 1.1437
+     - 0.9452
+     - 0.9382
+     - 1.1560
    * - level_shifter: errors, delay (ns), static current (nA)
      - 0, 1.02, 0.005
      - 0, 1.00, 12.9
@@ -195,9 +196,9 @@ Crossings
      - 0, 5.86, 0.34
      - 0, 5.57, 0.13
    * - sequencer: errors, longest select overlap (ns)
-     - 0, 0.21
+     - 0, 0.24
      - 0, 0.29
-     - 0, 0.37
+     - 0, 0.27
      - 0, 0.15
 
-Every row held at every crossing: stage slope 1.9435 to 1.9506 against 1.90 to 1.97, phase margins at least 89.6 and 95.6 deg against 60 and 45 deg, no error in the level shifter, stage_logic or sequencer, and a level-shifter delay of at most 1.13 ns against its 10 ns budget. The comparator trip points lie within 0.65 mV of Vref/4 of their own corner, so no block needed a mend and no crossing became a row of signoff/chep.toml. The sequencer bench counts seven brief overlaps of the input selects at every crossing (0.15 to 0.37 ns at most), which its own check accepts.
+Every row held at every crossing: stage slope 1.9397 to 1.9587 against 1.90 to 1.97, phase margins at least 89.6 and 94.6 deg against 60 and 45 deg, no error in the level shifter, stage_logic or sequencer, and a level-shifter delay of at most 1.13 ns against its 10 ns budget. The comparator trip points lie within 0.65 mV of Vref/4 of their own corner, so no block needed a mend and no crossing became a row of signoff/chep.toml. The sequencer bench counts seven brief overlaps of the input selects at every crossing (0.15 to 0.29 ns at most), which its own check accepts. An earlier run on the schematic stage with estimated wire loads and the ladder before its cascode also held every row (stage slope 1.9435 to 1.9506).

@@ -39,34 +39,29 @@ A raw bit is 1 when either comparator of the deciding stage trips. At 8 MHz the 
 
 ## Results
 
-The rows of signoff/chep.toml are simulated from the schematic (transistors, estimated wire loads). The stage is drawn, and its own row, stage_slope_extracted, is simulated from its extracted netlist. The run column names the run that made each figure.
+The rows of signoff/chep.toml are simulated with the drawn stage, extracted from its layout (capacitance only, layout/extract.tcl), in every bench that instantiates it: stage, startup and loop. The comparator and loopgain benches simulate the leaf schematics, and the bias, ladder, sequencer and level shifters are schematics with estimated wire loads between the blocks. The run column names the run that made each figure.
 
 | row | limit | result | corners | source | run |
 |---|---|---|---|---|---|
-| stage_slope | 1.90 to 1.97 | 1.941 to 1.951, lowest on the upper branch at ss_2v7_125 | all four | schematic | sign-off run D, stage bench |
-| stage_slope_mismatch | 1.90 to 1.97 in every sample | 1.944 to 1.951 over 20 samples | tt | schematic | sign-off run D, stage bench |
-| stage_slope_extracted | 1.90 to 1.97 | 1.914 to 1.953 at ss_2v7_m40 and ff_3v6_m40; the runs at tt and ss_2v7_125 timed out after 30 minutes in run D, and a run of the drawing before its last OTA update gave 1.522 on the upper branch at ss_2v7_125 (pending, see doc/design_notes.rst) | all four | extracted | sign-off run D, stage bench of signoff/stage.toml |
-| comparator_offset_high | sigma at most 8 mV | 5.49 mV over 50 samples, mean 0.78 mV, untrimmed | tt | schematic | sign-off run D, comparator bench |
-| comparator_offset_low | sigma at most 8 mV | 4.66 mV over 50 samples, mean -0.79 mV, untrimmed | tt | schematic | sign-off run D, comparator bench |
-| comparator offset, stretch | sigma at most 4 mV | not met (5.49 and 4.66 mV) | tt | schematic | sign-off run D, comparator bench |
-| phase_margin | at least 60 deg | 88.2 to 99.4 deg | all four | schematic | sign-off run D, loopgain bench |
-| cm_phase_margin | at least 45 deg | 96.8 to 99.2 deg | all four | schematic | sign-off run D, loopgain bench |
-| startup | at most 20 periods | 3.73 shorted, 3.01 positive rail, 3.99 negative rail, 3.21 common-mode rail, 3.73 beyond the range | all four, five start cases | schematic | sign-off run D, startup bench |
-| free_run_decisions | at least 3 | 3 in 19 of 20 runs. At ss_2v7_m40 the start beyond the range showed only two decisions of stage A in the 27 periods after its guard restart, so the row failed in run D. That case now runs 31 periods past its restart, see below | all four, five start cases | schematic | sign-off run D, startup bench |
-| free_run_peak_state | at most 1.1 | 0.901 to 0.998 | all four, five start cases | schematic | sign-off run D, startup bench |
-| core_bit_errors | 0 | 0 after the release of rst in every run. Run D counted 2 in three ff_3v6_m40 runs, from a comparator latch that holds its power-up state while rst is high, when the core register is held in reset. The bench script now leaves those instants out, see below | all four, five start cases | schematic | sign-off run D, startup bench |
-| supply_current | at most 1.0 mA | 0.841 mA | tt | schematic | sign-off run D, loop bench |
-| loop_raw_ones | 0.35 to 0.65 | 0.465 of 400 bits | tt | schematic | sign-off run D, loop bench |
+| stage_slope | 1.90 to 1.97 | 1.918 to 1.955, lowest on the upper branch at ss_2v7_125 | all four | extracted stage | sign-off run E, stage bench |
+| stage_slope_mismatch | 1.90 to 1.97 in every sample | 1.941 to 1.955 over 20 samples | tt | extracted stage | sign-off run E, stage bench |
+| stage_slope_extracted | 1.90 to 1.97 | 1.918 to 1.955 | all four | extracted stage | sign-off run E, stage bench of signoff/stage.toml |
+| comparator_offset_high | sigma at most 8 mV | 5.67 mV over 50 samples, mean -0.30 mV, untrimmed | tt | schematic | sign-off run E, comparator bench |
+| comparator_offset_low | sigma at most 8 mV | 5.69 mV over 50 samples, mean -0.03 mV, untrimmed | tt | schematic | sign-off run E, comparator bench |
+| comparator offset, stretch | sigma at most 4 mV | not met (5.67 and 5.69 mV) | tt | schematic | sign-off run E, comparator bench |
+| phase_margin | at least 60 deg | 88.2 to 99.4 deg | all four | schematic | sign-off run E, loopgain bench |
+| cm_phase_margin | at least 45 deg | 95.9 to 98.3 deg | all four | schematic | sign-off run E, loopgain bench |
+| startup | at most 20 periods | 3.01 to 4.00 at tt, ss_2v7_m40 and ff_3v6_m40, 4.71 to 5.51 at ss_2v7_125 | all four, five start cases | extracted stage | sign-off run E, startup bench |
+| free_run_decisions | at least 3 | 3 in all 20 runs | all four, five start cases | extracted stage | sign-off run E, startup bench |
+| free_run_peak_state | at most 1.1 | 0.919 to 1.029 at tt, ss_2v7_m40 and ff_3v6_m40. **Missed at ss_2v7_125**: 1.103 to 1.108 in all five start cases, from an overshoot of the start (pending, see doc/design_notes.rst) | all four, five start cases | extracted stage | sign-off run E, startup bench |
+| core_bit_errors | 0 | 0 in every run | all four, five start cases | extracted stage | sign-off run E, startup bench |
+| supply_current | at most 1.0 mA | 0.966 mA, against 0.841 mA in run D with the schematic stage and the ladder before its cascode, whose bias adds about 14 uA | tt | extracted stage | sign-off run E, loop bench |
+| loop_raw_ones | 0.35 to 0.65 | 0.4975 of 400 bits | tt | extracted stage | sign-off run E, loop bench |
 | model_rms_error, xor4_ones, raw_ones_stretch | | not built yet | | model | |
 | logic_failures, logic_unknown_outputs, logic_checked_bits | | not built yet | | | |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not built yet | | | |
 
-Sign-off run D is `bash .ci/run` with an empty HOME on a clean clone of the commit "Start every sign-off run at once and keep a core for the 200-period loop", with the locked files beside it, on the eight cores of the development machine. It took 86 minutes, over the project's 60-minute limit (doc/verification.rst). Its whole-design sign-off ended SIGNOFF FAIL on two rows, and the two faults behind them were mended after the run:
-
-- core_bit_errors counted 2 in three ff_3v6_m40 start runs. Each came from stage B's low comparator, whose latch held its power-up state while rst was high and the core register was held in reset. The bench script counted those instants as decisions. It now leaves out every instant before the release of rst, and on run D's own waveforms it gives 0 in those runs. A tcltest case covers both sides of the release.
-- free_run_decisions was 2 at ss_2v7_m40 in the start beyond the range. There, stage A took no -1 decision in the 27 closed-loop periods after its guard restart. That case now runs 31 periods past the restart, as the other cases do past their first closure. A single run of that case at ss_2v7_m40 after the change showed all three decisions of both stages 28.5 periods after the loop closed again, with every startup row met.
-
-The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF OPEN. DRC found nothing (13 minutes in the kit's KLayout deck), LVS matched, and the planted Cs fault failed LVS. Its runs at tt and ss_2v7_125 timed out at 30 minutes while the machine ran every run at once. The bench now allows 115 minutes. The row stage_slope_extracted stands in the pending list. Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
+Sign-off run E is `bash .ci/run` with an empty HOME on a clean clone of the commit "Name the inner nets of the drawn stage and keep reltol 3e-4 in the loop benches", with the locked files beside it, on the eight cores of the development machine. It took 95 minutes, over the project's 60-minute limit (doc/verification.rst). The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF PASS: DRC found nothing in the kit's KLayout deck, LVS matched, the extraction passed, stage_slope_extracted was met at every corner, and the planted Cs fault failed LVS. The whole design's sign-off ended SIGNOFF FAIL on two items. The row free_run_peak_state missed at ss_2v7_125 and now stands in the pending list. In the faults check, 2 of the comparator fault's 50 samples stopped with a time step too small under trapezoidal integration, so the row gave no value. The comparator bench now integrates with gear, and on a copy with the fault all 50 samples ran and gave 14.69 mV against the 8 mV limit, while the bench itself gave 5.67 and 5.70 mV. The whole CI has not been run again after these two changes. Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
 
 Rows that are not met at every corner, and every part that is not built yet, stand in [signoff/pending](signoff/pending) with their reason.
 
@@ -78,7 +73,7 @@ Two commands do all the set-up and checking on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | netlists every cell from its xschem schematic and runs the whole loop on transistors for 200 clock periods from reset at the typical corner (`make loop CORNER=ff_3v6_m40` for another corner of the lock) |
+| `make loop` | netlists every cell from its xschem schematic, draws and extracts the stage, and runs the whole loop on transistors for 200 clock periods from reset at the typical corner, about 80 CPU-minutes (`make loop CORNER=ff_3v6_m40` for another corner of the lock) |
 | `make test` | runs the tcltest suites of the measurement scripts |
 
 Other targets:
@@ -88,6 +83,7 @@ Other targets:
 | `make stage CORNER=NAME` | one stage with the real ladder and a loaded next stage, slope and offset of each branch |
 | `make comparator`, `make loopgain`, `make startup` | the other benches of the sign-off, one corner (`make startup` runs all five start cases) |
 | `make layout` | draws the stage with layout/stage.tcl in Magic and runs DRC (the kit's KLayout deck) and LVS (Magic and netgen) through signoff |
+| `make layout-gds` | draws the stage and extracts it with its parallel fingers merged (build/layout/stage_extracted.spice), which every bench of the stage simulates |
 | `make pex CORNER=NAME` | extracts the drawn stage (capacitance only), runs the stage bench on it and prints each summing node's capacitance to ground and coupling to the outputs and the other side's plates |
 | `make crossings` | runs each block's bench once at the four crossings of the ranges, outside the sign-off |
 | `make signoff` | the whole sign-off of the drawn stage and of the whole design, every bench at every corner and mismatch sample |
