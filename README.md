@@ -51,7 +51,7 @@ The rows of signoff/chep.toml are simulated with the drawn stage, extracted from
 | comparator offset, stretch | sigma at most 4 mV | not met (5.67 and 5.69 mV) | tt | schematic | sign-off run E, comparator bench |
 | phase_margin | at least 60 deg | 88.2 to 99.4 deg | all four | schematic | sign-off run E, loopgain bench |
 | cm_phase_margin | at least 45 deg | 95.9 to 98.3 deg | all four | schematic | sign-off run E, loopgain bench |
-| startup | at most 20 periods | 3.01 to 4.00 at tt, ss_2v7_m40 and ff_3v6_m40, 4.71 to 5.51 at ss_2v7_125 | all four, five start cases | extracted stage | sign-off run E, startup bench |
+| startup | at most 20 periods | 3.01 to 3.99 at tt, ss_2v7_m40 and ff_3v6_m40, 4.71 to 5.51 at ss_2v7_125 | all four, five start cases | extracted stage | sign-off run E, startup bench |
 | free_run_decisions | at least 3 | 3 in all 20 runs | all four, five start cases | extracted stage | sign-off run E, startup bench |
 | free_run_peak_state | at most 1.1 | 0.919 to 1.029 at tt, ss_2v7_m40 and ff_3v6_m40. **Missed at ss_2v7_125**: 1.103 to 1.108 in all five start cases, from an overshoot of the start (pending, see doc/design_notes.rst) | all four, five start cases | extracted stage | sign-off run E, startup bench |
 | core_bit_errors | 0 | 0 in every run | all four, five start cases | extracted stage | sign-off run E, startup bench |
