@@ -431,6 +431,12 @@ proc unit_centre {column row} {
     global array_x array_y cap_pitch
     return [list [expr {$array_x + ($column + 0.5) * $cap_pitch}] [expr {$array_y + ($row + 0.5) * $cap_pitch}]]
 }
+# Bottom plate of a unit down to its Metal3 column strap
+proc plate_via {x y} {
+    via4_at $x $y
+    paint_rect metal4 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    via3_at $x $y
+}
 proc draw_unit {name column row} {
     global unit_size
     lassign [unit_centre $column $row] ux uy
@@ -457,26 +463,19 @@ for {set column 0} {$column < 8} {incr column} {
         if {[dict get $hole $side] eq [list $column $row]} {
             # Spare slot of the odd Cs count: plate only, tied to its Cs net
             paint_rect metal5 [expr {$ux - 2.6}] [expr {$uy - 2.6}] [expr {$ux + 2.6}] [expr {$uy + 2.6}]
-            via4_at $cs_x $uy
+            plate_via $cs_x $uy
             continue
         }
         dict incr counts $group
         lassign [dict get $centroid $group] sx sy
         dict set centroid $group [list [expr {$sx + $ux}] [expr {$sy + $uy}]]
         draw_unit x$group[dict get $counts $group] $array_column $array_row
-        via4_at [expr {[string match cs* $group] ? $cs_x : $cf_x}] $uy
+        plate_via [expr {[string match cs* $group] ? $cs_x : $cf_x}] $uy
     }
 
     # Bottom plates on Metal3 under the column and on down to the channel. On Metal4 each strap
     # sat right under the other group's plates and added about 25 fF between Cs and Cf.
     lassign [unit_centre $array_column 10] top_x top_y
-    for {set row 0} {$row < 10} {incr row} {
-        lassign [unit_centre $array_column [expr {$row + 1}]] ux uy
-        set cs_row [expr {($row + $k) % 2 != 0 || [dict get $hole $side] eq [list $column $row]}]
-        set via_x [expr {$cs_row ? $cs_x : $cf_x}]
-        paint_rect metal4 [expr {$via_x - 0.15}] [expr {$uy - 0.3}] [expr {$via_x + 0.15}] [expr {$uy + 0.3}]
-        via3_at $via_x $uy
-    }
     foreach strap_x [list $cs_x $cf_x] net [list cs$side cf$side] {
         paint_rect metal3 [expr {$strap_x - 0.1}] [expr {$array_y - 1.1}] [expr {$strap_x + 0.1}] [expr {$top_y + 0.15}]
         strap 0 $net $strap_x [expr {$array_y - 1.0}]
