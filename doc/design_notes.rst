@@ -75,6 +75,9 @@ Tap differences that follow the decisions
 Cheaper load in the stage bench converged poorly
    A stage bench whose next stage was only its input network (input select, comparators, Cs, Cf and switches, phases from the bench) took 7.4 Newton iterations a time point instead of 3.7 and about three times the CPU time, and moved slope_hi by 0.002. The stage bench keeps the whole next stage as its load.
 
+Time step too small under trapezoidal integration
+   Trapezoidal integration saves a quarter or more of the Newton iterations, but it stopped three kinds of run with "timestep too small" at node ibias: start case 1 at ff_3v6_m40 at 2.81 us with reltol 5e-4 (twenty start runs on the schematic stage), 2 of the comparator fault's 50 samples at their first decision in sign-off run E, and the comparator at the crossing ff_bcs_2v7_125. A damped form (xmu=0.4) stopped during the supply ramp. The start-up and loop benches therefore keep reltol 3e-4, with which that start ran through, and the comparator bench integrates with gear, with which all 50 fault samples, the 50 samples of the bench and every crossing ran.
+
 Comparator
 ----------
 
