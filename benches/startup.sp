@@ -2,9 +2,13 @@
 
 .include chep_fixture.inc
 
-* With trapezoidal integration a reltol of 5e-4 stopped start case 1 at ff_3v6_m40 mid-run with a
-* time step too small, and 3e-4 ran it through. KLU halves the matrix time of this transient.
-.option reltol=3e-4 klu
+* Gear integration at reltol 1e-3 with trtol 5, because trapezoidal integration at reltol 3e-4
+* stopped start and loop runs with a time step too small on another host, and gear at reltol 1e-3
+* with the default trtol stopped start case 1 at ff_3v6_m40 where a comparator latch flips just
+* after the release. This setting ran through that point and took as many Newton iterations as
+* the trapezoidal one over the first 3 us of start case 1 at tt (design notes).
+* KLU halves the matrix time of this transient.
+.option method=gear reltol=1e-3 trtol=5 klu
 
 * start case: 1 shorted capacitors, 2 positive rail, 3 negative rail, 4 common-mode rail,
 * 5 beyond the range after a normal start

@@ -34,7 +34,7 @@ Reset inside the amplify phase
    With a 1.4 ns delay chain, bs turned on 0.3 ns after fa and the DAC switch turned off. bs is now taken from the delayed ts with a longer chain, which gives 0.9 ns at worst.
 
 Input mux break-before-make of 0.09 ns at ff_3v6_m40
-   The turn-on edge of the mux buffers was too fast once the real switch loads were attached. The weak nmos that slows it is now 6 um long, which gives 0.81 ns.
+   The turn-on edge of the mux buffers was too fast once the real switch loads were attached. The weak nmos that slows it was made 6 um long, which gave 0.81 ns. On the drawn stage that device made the start samples too late at ss_2v7_125, and it is now 3 um long (see the start overshoot below).
 
 DAC hand-over margin of 0.073 ns at ff_3v6_m40
    The NAND3 pull-down was too strong against the interlock. Reducing its nmos from 3.6 um to 1.8 um gives 0.128 ns.
@@ -76,7 +76,7 @@ Cheaper load in the stage bench converged poorly
    A stage bench whose next stage was only its input network (input select, comparators, Cs, Cf and switches, phases from the bench) took 7.4 Newton iterations a time point instead of 3.7 and about three times the CPU time, and moved slope_hi by 0.002. The stage bench keeps the whole next stage as its load.
 
 Time step too small under trapezoidal integration
-   Trapezoidal integration saves a quarter or more of the Newton iterations, but it stopped three kinds of run with "timestep too small" at node ibias: start case 1 at ff_3v6_m40 at 2.81 us with reltol 5e-4 (twenty start runs on the schematic stage), 2 of the comparator fault's 50 samples at their first decision in sign-off run E, and the comparator at the crossing ff_bcs_2v7_125. A damped form (xmu=0.4) stopped during the supply ramp. The start-up and loop benches therefore keep reltol 3e-4, with which that start ran through, and the comparator bench integrates with gear, with which all 50 fault samples, the 50 samples of the bench and every crossing ran.
+   Trapezoidal integration saves a quarter or more of the Newton iterations, but it stopped three kinds of run with "timestep too small" at node ibias: start case 1 at ff_3v6_m40 at 2.81 us with reltol 5e-4 (twenty start runs on the schematic stage), 2 of the comparator fault's 50 samples at their first decision in sign-off run E, and the comparator at the crossing ff_bcs_2v7_125. A damped form (xmu=0.4) stopped during the supply ramp. The start-up and loop benches therefore keep reltol 3e-4, with which that start ran through, and the comparator bench integrates with gear, with which all 50 fault samples, the 50 samples of the bench and every crossing ran. The CI host then stopped three start and loop runs of commit 0c73735 at reltol 3e-4 with "timestep too small" at node ph1, 2.5 to 2.7 ns after a phase edge, runs that had gone through on the development machine. Gear integration at reltol 1e-3 was cheaper, but it stopped start case 1 at ff_3v6_m40 at 409.4 ns, where both comparators of stage B flip their output latches just after the release, whatever gmin, rshunt, abstol, vntol or itl4 was set to. With trtol 5 instead of 7 gear takes finer steps through that flip and ran through it, at the Newton iterations of the trapezoidal setting, so the start-up and loop benches now integrate with gear at reltol 1e-3 and trtol 5. The stop is not understood further: each stop sits at a latch or phase edge, and a setting that runs through one such edge is not shown to run through every other one on every host.
 
 Comparator
 ----------
@@ -121,4 +121,4 @@ Extracted stage slope at the slow corners
    The drawn stage missed its slope at ss_2v7_125 (upper branch about 1.5 to 1.6, middle about 1.8) and on the upper branch at ss_2v7_m40 (1.891). Two causes were found. The internal nodes of stage_logic's skewed delay chains (tsdb, tsd, phab, phad) reached the top channel through straps beside their own gate straps, about 45 fF each, which delayed bs and fa by about 19 ns at ss_2v7_125. They now stay inside the logic row on Metal4 jumpers, and each chain sits with the gates that it drives at the right end of the row, which leaves 7.4 to 8.5 fF a node. With that alone the upper branch reached 1.875, because the output side carried about twice the schematic's estimated wiring and the first point of the branch did not settle. The OTA's separate sense-capacitor ports ran the cell's height side by side (outp 176 fF, 50 fF of it to outm), the comparators' input and reference tracks lay side by side (xp 230 fF, 60 fF to xn), and channel zero put the two sides' plates next to each other. The sense capacitors now hang on the outputs inside the OTA, the OTA's cascodes and core switches sit next to its output pins, the comparators' sampling gates sit next to their shielded input pins, and channel zero runs the pairs xp and xn, csn and csp, cfp and cfn, outm and outp apart on grounded tracks with a spare pitch. The plate straps run on Metal3, the top-plate spine is 1.64 um wide, and the summing tracks run on Metal5 above their shields. outp now carries 96 fF (5.3 fF to outm) and xp 163 fF (0.6 fF to xn). `make pex` then gave 1.9146 to 1.9492 at ss_2v7_125, 1.9441 to 1.9531 at tt, 1.9481 to 1.9510 at ss_2v7_m40 and 1.9474 to 1.9522 at ff_3v6_m40, on signoff's own extraction with one device a finger and the ladder before its cascode. The upper branch at ss_2v7_125 stays the lowest, with a settling time constant of about 9 ns. Removing the remaining wiring of one net group from the extracted netlist raised it most for the Cs plates (1.9275), whose charge also settles through the ladder, so a next pass would shorten the bs and DAC switch wiring and the column straps first.
 
 Start overshoot on the drawn stage at ss_2v7_125
-   With the extracted stage in every bench (sign-off run E), free_run_peak_state reached 1.103 to 1.108 at ss_2v7_125 in all five start cases, against 1.1, while the schematic stage gave 0.93 to 0.99 there. In start case 1 stage A's first amplify phase after the release ends at -0.40 V instead of a few millivolts (0.018 V at tt, -0.031 V at ss_2v7_m40), because its first decision is +1 on a near-zero input. The next amplify phase then ends at -0.61 V, which is the peak, and the loop settles into its usual orbit after that (largest state after 0.9 us 0.95 to 1.00 in start cases 1 to 4). The start also takes 4.7 to 5.5 periods there against 3.0 to 4.0. The comparators are held precharged by NOR(phs, hold) until the release, so the first clock pulse after the release, which the drawn stage delays most at slow and hot, is the suspect. The cause is not confirmed yet, and the row stands in signoff/pending.
+   With the extracted stage in every bench (sign-off run E), free_run_peak_state reached 1.103 to 1.108 at ss_2v7_125 in all five start cases, against 1.1, while the schematic stage gave 0.93 to 0.99 there, and the start took 4.7 to 5.5 periods against 3.0 to 4.0. A start run of case 1 at ss_2v7_125 that saved the nodes of stage A showed the cause. The select for the +0.5 V start tap changes with the release, 2 ns before the sampling phase, and the mux buffer's weak 0.3u/6u nmos pulled the 112 fF drawn enable track (mpb) down so slowly that the start switch closed 32 ns into the 56 ns phase. Through the 1u/2u switch and the 8.8 kOhm tap, Cs and the comparators' hold capacitors (about 0.7 pF a side) then charged with a time constant of about 25 ns and reached 0.34 of 0.5 V when the phase ended. The decision was still right (+1), but the residue was -0.40 V instead of 0.025 V, and the next amplify phase of A ended at -0.61 V, the peak. Every select change of the start sequence lost the same time. The weak nmos of the four mux buffers is now 3 um long, and the start and zero switches are 4u/8u. With these, start runs of all five cases at ss_2v7_125 gave peak_state 0.982 to 0.995 and 3.2 to 4.0 periods, and case 1 gave 0.969 at tt and 1.003 at ss_2v7_m40 (single runs with `signoff sim` on the drawn stage, gear integration at reltol 1e-3). On the drawn stage at ff_3v6_m40 the mux still breaks 3.6 to 5.7 ns before it makes at every select change of the start sequence (start case 1, stages A and B), because the drawn enable tracks slow the make at every corner. The stage_logic bench, which loads the buffers with switch gates but no wire, gives 0.089 ns there, the figure that once led to the 6 um device; the drawn stage is the one that the loop runs.

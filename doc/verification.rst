@@ -124,6 +124,15 @@ About 80% of each transient is spent evaluating the PSP devices, so the CPU time
    * - reltol 5e-4 instead of 3e-4 in the start-up and loop benches
      - start case 1, first 2.5 us, trapezoidal, and all twenty start runs
      - 26,912 against 31,503 iterations, the same periods, decisions and bit errors, and a DAC spread of 0.761 against 0.744 mV. Of the twenty start runs, start case 1 at ff_3v6_m40 stopped at 2.81 us with "timestep too small" (node ibias). At 3e-4 that run went through (65,541 iterations), and so did gear at 5e-4 (79,595). Not kept.
+   * - gear integration at reltol 1e-3 instead of trapezoidal at 3e-4 in the start-up and loop benches
+     - start case 1 at tt, first 3 us, the stage before the mux fix; and start case 1 at ff_3v6_m40 after it
+     - 34,487 against 37,866 iterations (424 s against 446 s), but start case 1 at ff_3v6_m40 stopped at 409.4 ns with "timestep too small" (node ibias), where both comparators of stage B flip their output latches 3.4 ns after the release. The stop stayed with gmin 1e-11, rshunt 1e9, abstol 1e-10 or 1e-13, vntol 1e-7, itl4 50, reltol 7e-4 and without KLU. Not kept.
+   * - gear integration at reltol 3e-4 or 5e-4
+     - the same two runs
+     - 53,938 and 44,848 iterations over the 3 us at tt (692 s and 569 s), and both ran through 415 ns at ff_3v6_m40. Not kept, for the CPU time.
+   * - gear integration at reltol 1e-3 with trtol 5 (kept) or 3
+     - the same two runs, the tt run on the stage after the mux fix
+     - trtol 5: 37,849 against 37,407 iterations of trapezoidal integration at 3e-4 (451 s against 443 s), and the run at ff_3v6_m40 went through 415 ns (3,887 iterations) as did trtol 3 (3,958). Kept in the start-up and loop benches, because trapezoidal integration at 3e-4 stopped three runs with "timestep too small" at node ph1 on the CI host in its run of commit 0c73735 (start case 1 at tt at 1.63 us, one more start run and the loop at 13.9 us), although sign-off run E had run every start and loop run through on the development machine with the same setting, and eight start runs of case 1 at tt with the release moved by 0 to 91 ps ran through the first 3 us here.
    * - trapezoidal integration with xmu=0.4 (damped), reltol 5e-4
      - start case 1 at ff_3v6_m40
      - stopped at 4.4 ns during the supply ramp with "timestep too small". Not kept.

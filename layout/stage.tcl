@@ -7,12 +7,12 @@ set gds_out [expr {[info exists env(STAGE_GDS)] ? $env(STAGE_GDS) : "build/layou
 set switch_table {
     xmnp inp    xp   mn  mnb 12 24
     xmnn inm    xn   mn  mnb 12 24
-    xmpp startp xp   mp  mpb 1  2
-    xmpn startm xn   mp  mpb 1  2
-    xmzp vcm    xp   mz  mzb 1  2
-    xmzn vcm    xn   mz  mzb 1  2
-    xmmp startm xp   mm  mmb 1  2
-    xmmn startp xn   mm  mmb 1  2
+    xmpp startp xp   mp  mpb 4  8
+    xmpn startm xn   mp  mpb 4  8
+    xmzp vcm    xp   mz  mzb 4  8
+    xmzn vcm    xn   mz  mzb 4  8
+    xmmp startm xp   mm  mmb 4  8
+    xmmn startp xn   mm  mmb 4  8
     xbsp xp     csp  bs  bsb 12 24
     xbfp xp     cfp  bs  bsb 12 24
     xbsn xn     csn  bs  bsb 12 24
@@ -61,19 +61,19 @@ set logic_mos_table {
     XM6  p phab pha  vdda 0.6 1.5
     XM7  n phad phab vss  0.3 1.5
     XM8  p phad phab vdda 0.6 2.6
-    XM9  n mnb  seln vss  0.3 6
+    XM9  n mnb  seln vss  0.3 3
     XM10 p mnb  seln vdda 2.4 0.4
     XM11 n mn   mnb  vss  1.2 0.45
     XM12 p mn   mnb  vdda 2.4 0.4
-    XM13 n mpb  selp vss  0.3 6
+    XM13 n mpb  selp vss  0.3 3
     XM14 p mpb  selp vdda 2.4 0.4
     XM15 n mp   mpb  vss  1.2 0.45
     XM16 p mp   mpb  vdda 2.4 0.4
-    XM17 n mzb  selz vss  0.3 6
+    XM17 n mzb  selz vss  0.3 3
     XM18 p mzb  selz vdda 2.4 0.4
     XM19 n mz   mzb  vss  1.2 0.45
     XM20 p mz   mzb  vdda 2.4 0.4
-    XM21 n mmb  selm vss  0.3 6
+    XM21 n mmb  selm vss  0.3 3
     XM22 p mmb  selm vdda 2.4 0.4
     XM23 n mm   mmb  vss  1.2 0.45
     XM24 p mm   mmb  vdda 2.4 0.4

@@ -149,8 +149,8 @@ C {lab_pin.sym} 120 2680 0 0 {name=l108 lab=vss}
 C {lab_pin.sym} 40 2620 0 0 {name=l109 lab=phs}
 C {lab_pin.sym} 40 2640 0 0 {name=l300 lab=hold}
 C {lab_pin.sym} 200 2620 0 1 {name=l110 lab=clk}
-T {mux buffers: the 6u nmos slows the falling enb, the wide devices make turn-off fast, so a select change breaks before it makes} -40 2830 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2920 0 0 {name=M9 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mux buffers: the 3u nmos slows the falling enb, the wide devices make turn-off fast, so a select change breaks before it makes. 6u delayed the make by about 30 ns at ss_2v7_125 on the drawn wire, a third of the sampling phase} -40 2830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2920 0 0 {name=M9 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2890 0 1 {name=l111 lab=mnb}
 C {lab_pin.sym} 20 2950 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} -20 2920 0 0 {name=l113 lab=seln}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 680 2890 0 1 {name=l123 lab=vdda}
 C {lab_pin.sym} 680 2950 0 1 {name=l124 lab=mn}
 C {lab_pin.sym} 640 2920 0 0 {name=l125 lab=mnb}
 C {lab_pin.sym} 680 2920 0 1 {name=l126 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 2920 0 0 {name=M13 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 2920 0 0 {name=M13 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 2890 0 1 {name=l127 lab=mpb}
 C {lab_pin.sym} 900 2950 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 860 2920 0 0 {name=l129 lab=selp}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1560 2950 0 1 {name=l140 lab=mp}
 C {lab_pin.sym} 1520 2920 0 0 {name=l141 lab=mpb}
 C {lab_pin.sym} 1560 2920 0 1 {name=l142 lab=vdda}
 T {mux buffers for selz and selm} -40 3110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3200 0 0 {name=M17 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3200 0 0 {name=M17 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 1 {name=l143 lab=mzb}
 C {lab_pin.sym} 20 3230 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} -20 3200 0 0 {name=l145 lab=selz}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 680 3170 0 1 {name=l155 lab=vdda}
 C {lab_pin.sym} 680 3230 0 1 {name=l156 lab=mz}
 C {lab_pin.sym} 640 3200 0 0 {name=l157 lab=mzb}
 C {lab_pin.sym} 680 3200 0 1 {name=l158 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 3200 0 0 {name=M21 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 3200 0 0 {name=M21 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 3170 0 1 {name=l159 lab=mmb}
 C {lab_pin.sym} 900 3230 0 1 {name=l160 lab=vss}
 C {lab_pin.sym} 860 3200 0 0 {name=l161 lab=selm}
