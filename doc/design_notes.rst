@@ -121,4 +121,4 @@ Extracted stage slope at the slow corners
    The drawn stage missed its slope at ss_2v7_125 (upper branch about 1.5 to 1.6, middle about 1.8) and on the upper branch at ss_2v7_m40 (1.891). Two causes were found. The internal nodes of stage_logic's skewed delay chains (tsdb, tsd, phab, phad) reached the top channel through straps beside their own gate straps, about 45 fF each, which delayed bs and fa by about 19 ns at ss_2v7_125. They now stay inside the logic row on Metal4 jumpers, and each chain sits with the gates that it drives at the right end of the row, which leaves 7.4 to 8.5 fF a node. With that alone the upper branch reached 1.875, because the output side carried about twice the schematic's estimated wiring and the first point of the branch did not settle. The OTA's separate sense-capacitor ports ran the cell's height side by side (outp 176 fF, 50 fF of it to outm), the comparators' input and reference tracks lay side by side (xp 230 fF, 60 fF to xn), and channel zero put the two sides' plates next to each other. The sense capacitors now hang on the outputs inside the OTA, the OTA's cascodes and core switches sit next to its output pins, the comparators' sampling gates sit next to their shielded input pins, and channel zero runs the pairs xp and xn, csn and csp, cfp and cfn, outm and outp apart on grounded tracks with a spare pitch. The plate straps run on Metal3, the top-plate spine is 1.64 um wide, and the summing tracks run on Metal5 above their shields. outp now carries 96 fF (5.3 fF to outm) and xp 163 fF (0.6 fF to xn). `make pex` then gave 1.9146 to 1.9492 at ss_2v7_125, 1.9441 to 1.9531 at tt, 1.9481 to 1.9510 at ss_2v7_m40 and 1.9474 to 1.9522 at ff_3v6_m40, on signoff's own extraction with one device a finger and the ladder before its cascode. The upper branch at ss_2v7_125 stays the lowest, with a settling time constant of about 9 ns. Removing the remaining wiring of one net group from the extracted netlist raised it most for the Cs plates (1.9275), whose charge also settles through the ladder, so a next pass would shorten the bs and DAC switch wiring and the column straps first.
 
 Start overshoot on the drawn stage at ss_2v7_125
-   With the extracted stage in every bench (sign-off run E), free_run_peak_state reached 1.103 to 1.108 at ss_2v7_125 in all five start cases, against 1.1, while the schematic stage gave 0.93 to 0.99 there, and the start took 4.7 to 5.5 periods against 3.0 to 4.0. A start run of case 1 at ss_2v7_125 that saved the nodes of stage A showed the cause. The select for the +0.5 V start tap changes with the release, 2 ns before the sampling phase, and the mux buffer's weak 0.3u/6u nmos pulled the 112 fF drawn enable track (mpb) down so slowly that the start switch closed 32 ns into the 56 ns phase. Through the 1u/2u switch and the 8.8 kOhm tap, Cs and the comparators' hold capacitors (about 0.7 pF a side) then charged with a time constant of about 25 ns and reached 0.34 of 0.5 V when the phase ended. The decision was still right (+1), but the residue was -0.40 V instead of 0.025 V, and the next amplify phase of A ended at -0.61 V, the peak. Every select change of the start sequence lost the same time. The weak nmos of the four mux buffers is now 3 um long, and the start and zero switches are 4u/8u. With these, start runs of all five cases at ss_2v7_125 gave peak_state 0.982 to 0.995 and 3.2 to 4.0 periods, and case 1 gave 0.969 at tt and 1.003 at ss_2v7_m40 (single runs with `signoff sim` on the drawn stage, gear integration at reltol 1e-3). On the drawn stage at ff_3v6_m40 the mux still breaks 3.6 to 5.7 ns before it makes at every select change of the start sequence (start case 1, stages A and B), because the drawn enable tracks slow the make at every corner. The stage_logic bench, which loads the buffers with switch gates but no wire, gives 0.089 ns there, the figure that once led to the 6 um device; the drawn stage is the one that the loop runs.
+   With the extracted stage in every bench (sign-off run E), free_run_peak_state reached 1.103 to 1.108 at ss_2v7_125 in all five start cases, against 1.1, while the schematic stage gave 0.93 to 0.99 there, and the start took 4.7 to 5.5 periods against 3.0 to 4.0. A start run of case 1 at ss_2v7_125 that saved the nodes of stage A showed the cause. The select for the +0.5 V start tap changes with the release, 2 ns before the sampling phase, and the mux buffer's weak 0.3u/6u nmos pulled the 112 fF drawn enable track (mpb) down so slowly that the start switch closed 32 ns into the 56 ns phase. Through the 1u/2u switch and the 8.8 kOhm tap, Cs and the comparators' hold capacitors (about 0.7 pF a side) then charged with a time constant of about 25 ns and reached 0.34 of 0.5 V when the phase ended. The decision was still right (+1), but the residue was -0.40 V instead of 0.025 V, and the next amplify phase of A ended at -0.61 V, the peak. Every select change of the start sequence lost the same time. The weak nmos of the four mux buffers is now 3 um long, and the start and zero switches are 4u/8u. With these, start runs of all five cases at ss_2v7_125 gave peak_state 0.982 to 0.995 and 3.2 to 4.0 periods, and case 1 gave 0.969 at tt and 1.003 at ss_2v7_m40 (single runs with `signoff sim` on the drawn stage, gear integration at reltol 1e-3), and sign-off run F met the row in all 20 start runs with 0.939 to 1.032, 0.939 to 1.012 at ss_2v7_125. On the drawn stage at ff_3v6_m40 the mux still breaks 3.6 to 5.7 ns before it makes at every select change of the start sequence (start case 1, stages A and B), because the drawn enable tracks slow the make at every corner. The stage_logic bench, which loads the buffers with switch gates but no wire, gives 0.089 ns there, the figure that once led to the 6 um device; the drawn stage is the one that the loop runs.

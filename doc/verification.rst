@@ -60,43 +60,43 @@ The threshold-tap fault waits for the model, and the XOR-4 spacing fault for che
 CPU time
 --------
 
-Sign-off run E (see the README) ran both configurations side by side on the eight cores of the development machine. signoff starts the runs of a configuration in the order of the specification's rows, which would put the 200-period loop last, so .ci/run starts every run of signoff/chep.toml at once (`-j 100`) and raises the loop's priority so that it keeps a core of its own, while signoff/stage.toml runs beside it two runs at a time. The CPU times of the start-up and loop runs were read from each ngspice process every 10 s during run E. The others come from single runs of the same tree.
+Sign-off run F (see the README) ran both configurations side by side on the eight cores of the development machine. signoff starts the runs of a configuration in the order of the specification's rows, which would put the 200-period loop last, so .ci/run starts every run of signoff/chep.toml at once (`-j 100`) and raises the loop's priority so that it keeps a core of its own, while signoff/stage.toml runs beside it two runs at a time. The CPU time of every ngspice run of run F was read from its process every 10 s, so a run's figure can be short by up to 10 s. DRC, LVS, extraction and the drawing are not in the table; .ci/run as a whole used 491 CPU-minutes (the shell's own count).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in a sign-off
-     - CPU time of one run
-     - CPU time in a sign-off
+     - CPU time of one run (run F)
+     - CPU time in a sign-off (run F)
    * - stage (signoff/chep.toml)
      - 4 corners and 20 mismatch samples at tt, extracted stage
-     - 2.5 to 3.5 minutes (153 s at ss_2v7_125 in `make pex`, 212 s at tt)
-     - about 75 minutes
+     - 179 to 224 s
+     - 81 minutes
    * - comparator
      - 50 mismatch samples at tt, and 50 more for the planted fault
-     - about 41 s with gear integration (2,111 CPU-seconds for the 50 samples and the corner run)
-     - about 70 minutes
+     - 30 to 35 s, gear integration
+     - 28 minutes for the samples, 26 minutes for the fault
    * - loopgain
      - 4 corners
-     - 15 to 25 s
-     - about 1.5 minutes
+     - 14 to 25 s
+     - 1.4 minutes
    * - startup
      - 5 start cases at 4 corners, extracted stage
-     - 12.4 to 14.2 minutes for cases 1 to 4, 15.3 to 20.2 minutes for case 5
-     - 296 minutes
+     - 648 to 1,068 s (10.8 to 17.8 minutes), the longest for case 5
+     - 266 minutes
    * - loop
      - tt, extracted stage
-     - 77.5 minutes (25.7 us)
-     - 77.5 minutes
+     - 67.4 minutes (25.7 us, 346,629 Newton iterations, 92,916 time points)
+     - 67.4 minutes
    * - stage (signoff/stage.toml)
      - DRC, LVS, extraction, 4 corners on the extracted stage, and the planted fault
-     - DRC about 1 minute alone, LVS and extraction about 1 minute each, 2.5 to 4 minutes a corner
-     - about 20 minutes
+     - DRC about 1 minute alone and 31 minutes beside the other runs, LVS and extraction about 1 minute each, 183 to 217 s a corner
+     - 13 minutes of ngspice, and the DRC
 
-The CPU time summed over both configurations and both faults is about 540 minutes with the comparator bench as it is now (run E itself integrated the comparator trapezoidally, at about 25 s a sample). Run E took 95 minutes from the start of .ci/run to its end. The start runs of signoff/chep.toml, the last of its other runs, had ended after 75 minutes, and the 200-period loop then ran on alone until its end at about 90 minutes, before the faults check. The drawn stage's sign-off ended after 53 minutes. A machine with two cores would need at least 270 minutes, well beyond CI's 120.
+The CPU time summed over both configurations and both faults is about 490 minutes, against about 540 in run E. Run F took 76 minutes from the start of .ci/run to its end, against 95 minutes for run E. The start runs ended after 63 minutes and the loop after 72, and the faults check ran from 72 to 76 minutes. The drawn stage's sign-off, whose DRC took 31 minutes beside the other runs, ended before the whole design's. A machine with two cores would need at least 245 minutes, well beyond CI's 120.
 
-The project's limit of 60 minutes on eight cores is therefore missed, and so is the 30-minute aim. The loop alone sets the wall time. Trapezoidal integration, the merged extraction and the shorter comparator steps cut the CPU time of each schematic run by 25 to 45% (see below), but the extracted stage costs about 20% more per Newton iteration than the schematic stage with its estimated wire loads, because its 1,750 capacitors add to the matrix. Reltol 5e-4 in the loop would save about 15% and was not kept, because it stopped one start run with a time step too small.
+The project's limit of 60 minutes on eight cores is therefore missed, and so is the 30-minute aim. The loop ended 9 minutes after the start runs, so both the loop's 67 minutes and the sum of about 490 CPU-minutes over eight cores (61 minutes) stand above the limit. Each run's time goes into the PSP devices: every start or loop run evaluates about 850 of them (256 in each stage, 242 in the sequencer, of which 176 are in its eight flip-flops, and 70 in the core flip-flops and inverter) at every Newton iteration, each with seven internal nodes, whether its nodes move or not. The start and loop runs take about 415 time points a clock period, most of them at the four phase edges, and 3.7 Newton iterations a time point, at about 12 ms an iteration. What would bring the sum down, not tried yet: fewer devices in the sequencer, whose flip-flops only act during a start, and fewer time points at the phase edges. Gear integration at reltol 1e-3 and trtol 5 took the place of trapezoidal integration at reltol 3e-4 for robustness, at the same Newton iterations (below); the start runs took 266 CPU-minutes in run F against 296 in run E, and the loop 67 against 78, which also includes the machine and the orbit that each run took.
 
 Time spent per run
 ~~~~~~~~~~~~~~~~~~

@@ -43,25 +43,25 @@ The rows of signoff/chep.toml are simulated with the drawn stage, extracted from
 
 | row | limit | result | corners | source | run |
 |---|---|---|---|---|---|
-| stage_slope | 1.90 to 1.97 | 1.918 to 1.955, lowest on the upper branch at ss_2v7_125 | all four | extracted stage | sign-off run E, stage bench |
-| stage_slope_mismatch | 1.90 to 1.97 in every sample | 1.941 to 1.955 over 20 samples | tt | extracted stage | sign-off run E, stage bench |
-| stage_slope_extracted | 1.90 to 1.97 | 1.918 to 1.955 | all four | extracted stage | sign-off run E, stage bench of signoff/stage.toml |
-| comparator_offset_high | sigma at most 8 mV | 5.67 mV over 50 samples, mean -0.30 mV, untrimmed | tt | schematic | sign-off run E, comparator bench |
-| comparator_offset_low | sigma at most 8 mV | 5.69 mV over 50 samples, mean -0.03 mV, untrimmed | tt | schematic | sign-off run E, comparator bench |
-| comparator offset, stretch | sigma at most 4 mV | not met (5.67 and 5.69 mV) | tt | schematic | sign-off run E, comparator bench |
-| phase_margin | at least 60 deg | 88.2 to 99.4 deg | all four | schematic | sign-off run E, loopgain bench |
-| cm_phase_margin | at least 45 deg | 95.9 to 98.3 deg | all four | schematic | sign-off run E, loopgain bench |
-| startup | at most 20 periods | after the mux fix: 3.01 to 3.99 at ff_3v6_m40 and 3.21 to 4.01 at ss_2v7_125 (five cases each), 3.73 at tt (cases 1 and 5) and ss_2v7_m40 (case 1). Before it, in run E: 3.01 to 3.99 at tt, ss_2v7_m40 and ff_3v6_m40, 4.71 to 5.51 at ss_2v7_125 | all four, five start cases | extracted stage | single start runs of this tree with `signoff sim` (gear, reltol 1e-3; trtol 5 at ff_3v6_m40 and for tt case 5); sign-off run E |
-| free_run_decisions | at least 3 | 3 in all 20 runs | all four, five start cases | extracted stage | sign-off run E, startup bench |
-| free_run_peak_state | at most 1.1 | after the mux fix: 0.982 to 0.995 at ss_2v7_125 and 0.940 to 0.984 at ff_3v6_m40 (five cases each), 0.969 and 0.965 at tt (cases 1 and 5), 1.003 at ss_2v7_m40 (case 1). Before it, in run E: 0.919 to 1.029 at tt, ss_2v7_m40 and ff_3v6_m40, missed at ss_2v7_125 with 1.103 to 1.108 from an overshoot of the start (design notes) | all four, five start cases | extracted stage | single start runs of this tree as above; sign-off run E |
-| core_bit_errors | 0 | 0 in every run | all four, five start cases | extracted stage | sign-off run E, startup bench |
-| supply_current | at most 1.0 mA | 0.966 mA, against 0.841 mA in run D with the schematic stage and the ladder before its cascode, whose bias adds about 14 uA | tt | extracted stage | sign-off run E, loop bench |
-| loop_raw_ones | 0.35 to 0.65 | 0.4975 of 400 bits | tt | extracted stage | sign-off run E, loop bench |
+| stage_slope | 1.90 to 1.97 | 1.917 to 1.955, lowest on the upper branch at ss_2v7_125 | all four | extracted stage | sign-off run F, stage bench |
+| stage_slope_mismatch | 1.90 to 1.97 in every sample | 1.941 to 1.955 over 20 samples | tt | extracted stage | sign-off run F, stage bench |
+| stage_slope_extracted | 1.90 to 1.97 | 1.917 to 1.955 | all four | extracted stage | sign-off run F, stage bench of signoff/stage.toml |
+| comparator_offset_high | sigma at most 8 mV | 5.67 mV over 50 samples, mean -0.40 mV, untrimmed | tt | schematic | sign-off run F, comparator bench |
+| comparator_offset_low | sigma at most 8 mV | 5.70 mV over 50 samples, mean 0.06 mV, untrimmed | tt | schematic | sign-off run F, comparator bench |
+| comparator offset, stretch | sigma at most 4 mV | not met (5.67 and 5.70 mV) | tt | schematic | sign-off run F, comparator bench |
+| phase_margin | at least 60 deg | 88.2 to 99.4 deg | all four | schematic | sign-off run F, loopgain bench |
+| cm_phase_margin | at least 45 deg | 95.9 to 98.3 deg | all four | schematic | sign-off run F, loopgain bench |
+| startup | at most 20 periods | 3.01 to 4.01 in all 20 runs, 3.21 to 4.01 at ss_2v7_125 (4.71 to 5.51 there in run E, before the mux fix) | all four, five start cases | extracted stage | sign-off run F, startup bench |
+| free_run_decisions | at least 3 | 3 in all 20 runs | all four, five start cases | extracted stage | sign-off run F, startup bench |
+| free_run_peak_state | at most 1.1 | 0.939 to 1.032, highest at ss_2v7_m40 in start case 5; 0.939 to 1.012 at ss_2v7_125, where run E missed with 1.103 to 1.108 before the mux fix (design notes) | all four, five start cases | extracted stage | sign-off run F, startup bench |
+| core_bit_errors | 0 | 0 in every run | all four, five start cases | extracted stage | sign-off run F, startup bench |
+| supply_current | at most 1.0 mA | 0.967 mA, against 0.841 mA in run D with the schematic stage and the ladder before its cascode, whose bias adds about 14 uA | tt | extracted stage | sign-off run F, loop bench |
+| loop_raw_ones | 0.35 to 0.65 | 0.5575 of 400 bits (0.4975 in run E, whose loop took another path through the chaotic orbit) | tt | extracted stage | sign-off run F, loop bench |
 | model_rms_error, xor4_ones, raw_ones_stretch | | not built yet | | model | |
 | logic_failures, logic_unknown_outputs, logic_checked_bits | | not built yet | | | |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not built yet | | | |
 
-Sign-off run E is `bash .ci/run` with an empty HOME on a clean clone of the commit "Name the inner nets of the drawn stage and keep reltol 3e-4 in the loop benches", with the locked files beside it, on the eight cores of the development machine. It took 95 minutes, over the project's 60-minute limit (doc/verification.rst). The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF PASS: DRC found nothing in the kit's KLayout deck, LVS matched, the extraction passed, stage_slope_extracted was met at every corner, and the planted Cs fault failed LVS. The whole design's sign-off ended SIGNOFF FAIL on two items. The row free_run_peak_state missed at ss_2v7_125 and now stands in the pending list. In the faults check, 2 of the comparator fault's 50 samples stopped with a time step too small under trapezoidal integration, so the row gave no value. The comparator bench now integrates with gear, and on a copy with the fault all 50 samples ran and gave 14.69 mV against the 8 mV limit, while the bench itself gave 5.67 and 5.70 mV. CI's own run of commit 0c73735, which carried these two changes and a redrawn plate strap, ended SIGNOFF FAIL on another host: the drawn stage signed off again, but three start and loop runs stopped with a time step too small under trapezoidal integration (design notes). The start-up and loop benches now integrate with gear at reltol 1e-3 and trtol 5, and the mux buffers and start switches of the stage were resized for the start overshoot at ss_2v7_125, with the single start runs in the table above as their check. Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
+Sign-off run F is `bash .ci/run` with an empty HOME on a clean clone of the commit "Close the start switches early in the sampling phase and integrate the start and loop benches with gear", with the locked files beside it, on the eight cores of the development machine. It took 76 minutes, over the project's 60-minute limit (doc/verification.rst). The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF PASS: DRC found nothing in the kit's KLayout deck, LVS matched, the extraction passed, stage_slope_extracted was met at every corner, and the planted Cs fault failed LVS. The whole design's sign-off ended SIGNOFF OPEN: every binding row that is built was met at every corner and in every start case (the comparator's stretch rows were missed, as the table shows), the planted comparator fault failed its row (sigma about 14.7 mV on both comparators), and what stays open is the list of parts not built yet. Sign-off run E, on the commit "Name the inner nets of the drawn stage and keep reltol 3e-4 in the loop benches", had missed free_run_peak_state at ss_2v7_125 from an overshoot of the start, and CI's own run of commit 0c73735 stopped three start and loop runs with a time step too small under trapezoidal integration on another host (design notes). Run F is the first run with the resized mux buffers and start switches and with gear integration in the start-up and loop benches. Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
 
 Rows that are not met at every corner, and every part that is not built yet, stand in [signoff/pending](signoff/pending) with their reason.
 
@@ -73,7 +73,7 @@ Two commands do all the set-up and checking on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | netlists every cell from its xschem schematic, draws and extracts the stage, and runs the whole loop on transistors for 200 clock periods from reset at the typical corner, about 80 CPU-minutes (`make loop CORNER=ff_3v6_m40` for another corner of the lock) |
+| `make loop` | netlists every cell from its xschem schematic, draws and extracts the stage, and runs the whole loop on transistors for 200 clock periods from reset at the typical corner, about 70 CPU-minutes, 67 in run F (`make loop CORNER=ff_3v6_m40` for another corner of the lock) |
 | `make test` | runs the tcltest suites of the measurement scripts |
 
 Other targets:
