@@ -164,7 +164,7 @@ About 80% of each transient is spent evaluating the PSP devices, so the CPU time
 Crossings
 ---------
 
-`make crossings` runs each block's shortest bench once, without mismatch, at four crossings of the ranges that the lock's corners leave out. benches/crossings.toml holds these corners and the project's own rows for the block benches, and lies outside signoff/, so that CI does not run it. The figures below come from one run of `signoff sim benches/crossings.toml` with the seven benches at the four crossings, six runs at a time, on the commit of sign-off run E (1,991 CPU-seconds, 9 minutes of wall time). The stage is the drawn stage, extracted, as in signoff/chep.toml, and the ladder has its cascode. In that run the comparator bench still integrated trapezoidally and stopped at ff_bcs_2v7_125 with a time step too small. The comparator row below comes from a second run of that bench alone with gear integration, as the bench now has it.
+`make crossings` runs each block's shortest bench once, without mismatch, at four crossings of the ranges that the lock's corners leave out. benches/crossings.toml holds these corners and the project's own rows for the block benches, and lies outside signoff/, so that CI does not run it. The figures below come from one run of `make crossings` (`signoff sim benches/crossings.toml` with the seven benches at the four crossings) on the commit of sign-off run F, with the resized mux buffers and start switches (1,406 CPU-seconds, 3.6 minutes of wall time beside no other work). The stage is the drawn stage, extracted, as in signoff/chep.toml, the ladder has its cascode, and the comparator bench integrates with gear. The run on the commit of sign-off run E gave the same figures within 0.0011 of slope, except that its comparator, then integrated trapezoidally, stopped at ff_bcs_2v7_125 with a time step too small.
 
 .. list-table::
    :header-rows: 1
@@ -175,10 +175,10 @@ Crossings
      - ss, bcs, 2.7 V, 125 C
      - ff, wcs, 3.6 V, -40 C
    * - stage: slope lo / mid / hi
-     - 1.9432 / 1.9530 / 1.9576
-     - 1.9428 / 1.9512 / 1.9480
-     - 1.9397 / 1.9499 / 1.9424
-     - 1.9444 / 1.9528 / 1.9587
+     - 1.9433 / 1.9528 / 1.9578
+     - 1.9426 / 1.9511 / 1.9474
+     - 1.9394 / 1.9498 / 1.9413
+     - 1.9443 / 1.9526 / 1.9588
    * - loopgain: pm_dm_deg, pm_cm_deg
      - 90.6, 95.0
      - 92.6, 98.3
@@ -199,15 +199,15 @@ Crossings
      - 0, 1.00, 12.9
      - 0, 1.13, 0.40
      - 0, 0.94, 0.08
-   * - stage_logic: errors, bs to fa gap (ns), DAC break (ns)
-     - 0, 5.46, 0.16
-     - 0, 5.90, 0.27
-     - 0, 5.86, 0.34
-     - 0, 5.57, 0.13
+   * - stage_logic: errors, bs to fa gap (ns), DAC break (ns), mux break (ns)
+     - 0, 5.46, 0.16, 0.17
+     - 0, 5.90, 0.27, 1.05
+     - 0, 5.86, 0.34, 1.31
+     - 0, 5.57, 0.13, 0.089
    * - sequencer: errors, longest select overlap (ns)
      - 0, 0.24
      - 0, 0.29
      - 0, 0.27
      - 0, 0.15
 
-Every row held at every crossing: stage slope 1.9397 to 1.9587 against 1.90 to 1.97, phase margins at least 89.6 and 94.6 deg against 60 and 45 deg, no error in the level shifter, stage_logic or sequencer, and a level-shifter delay of at most 1.13 ns against its 10 ns budget. The comparator trip points lie within 0.65 mV of Vref/4 of their own corner, so no block needed a mend and no crossing became a row of signoff/chep.toml. The sequencer bench counts seven brief overlaps of the input selects at every crossing (0.15 to 0.29 ns at most), which its own check accepts. An earlier run on the schematic stage with estimated wire loads and the ladder before its cascode also held every row (stage slope 1.9435 to 1.9506).
+Every row held at every crossing: stage slope 1.9394 to 1.9588 against 1.90 to 1.97, phase margins at least 89.6 and 94.6 deg against 60 and 45 deg, no error in the level shifter, stage_logic or sequencer, and a level-shifter delay of at most 1.13 ns against its 10 ns budget. The comparator trip points lie within 0.65 mV of Vref/4 of their own corner, so no block needed a mend and no crossing became a row of signoff/chep.toml. The sequencer bench counts seven brief overlaps of the input selects at every crossing (0.15 to 0.29 ns at most), which its own check accepts. The mux break of the stage_logic bench, whose buffers drive switch gates but no wire, is 0.089 ns at ff_wcs_3v6_m40 with the 3 um buffer device; on the drawn stage the make comes 3.6 to 5.7 ns after the break at ff_3v6_m40 (design notes). An earlier run on the schematic stage with estimated wire loads and the ladder before its cascode also held every row (stage slope 1.9435 to 1.9506).
