@@ -4,6 +4,14 @@
 .include ../spice/stage.spice
 .include ../spice/chep.spice
 
+* Start-up and loop runs integrate with gear at reltol 1e-3 and trtol 5. Trapezoidal integration
+* at reltol 3e-4 stopped start and loop runs with a time step too small on another host, and gear
+* at reltol 1e-3 with the default trtol stopped start case 1 at ff_3v6_m40 where a comparator latch
+* flips just after the release. Gear with trtol 5 ran through that point and took as many Newton
+* iterations as the trapezoidal setting over the first 3 us of start case 1 at tt (design notes).
+* KLU halves the matrix time of this transient.
+.option method=gear reltol=1e-3 trtol=5 klu
+
 * supplies, bench bias kept off vdda
 * The bias source has 10 MOhm of output resistance and the pin 1 pF of pad and routing. An ideal
 * current source alone stops the transient with "timestep too small" at node ibias.

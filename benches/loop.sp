@@ -2,14 +2,6 @@
 
 .include chep_fixture.inc
 
-* Gear integration at reltol 1e-3 with trtol 5, because trapezoidal integration at reltol 3e-4
-* stopped start and loop runs with a time step too small on another host, and gear at reltol 1e-3
-* with the default trtol stopped start case 1 at ff_3v6_m40 where a comparator latch flips just
-* after the release. This setting ran through that point and took as many Newton iterations as
-* the trapezoidal one over the first 3 us of start case 1 at tt (design notes).
-* KLU halves the matrix time of this transient.
-.option method=gear reltol=1e-3 trtol=5 klu
-
 * rst held from power-up until the bias has settled, released mid-ph1
 .param rstlevel={vdd} trel=405n
 

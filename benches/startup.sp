@@ -2,14 +2,6 @@
 
 .include chep_fixture.inc
 
-* Gear integration at reltol 1e-3 with trtol 5, because trapezoidal integration at reltol 3e-4
-* stopped start and loop runs with a time step too small on another host, and gear at reltol 1e-3
-* with the default trtol stopped start case 1 at ff_3v6_m40 where a comparator latch flips just
-* after the release. This setting ran through that point and took as many Newton iterations as
-* the trapezoidal one over the first 3 us of start case 1 at tt (design notes).
-* KLU halves the matrix time of this transient.
-.option method=gear reltol=1e-3 trtol=5 klu
-
 * start case: 1 shorted capacitors, 2 positive rail, 3 negative rail, 4 common-mode rail,
 * 5 beyond the range after a normal start
 * Each release point sits at its own place in the period: mid-ph1, 1.5 ns before and after a falling
