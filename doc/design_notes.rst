@@ -76,7 +76,7 @@ Cheaper load in the stage bench converged poorly
    A stage bench whose next stage was only its input network (input select, comparators, Cs, Cf and switches, phases from the bench) took 7.4 Newton iterations a time point instead of 3.7 and about three times the CPU time, and moved slope_hi by 0.002. The stage bench keeps the whole next stage as its load.
 
 Time step too small under trapezoidal integration
-   Trapezoidal integration saves a quarter or more of the Newton iterations, but it stopped three kinds of run with "timestep too small" at node ibias: start case 1 at ff_3v6_m40 at 2.81 us with reltol 5e-4 (twenty start runs on the schematic stage), 2 of the comparator fault's 50 samples at their first decision in sign-off run E, and the comparator at the crossing ff_bcs_2v7_125. A damped form (xmu=0.4) stopped during the supply ramp. The start-up and loop benches therefore keep reltol 3e-4, with which that start ran through, and the comparator bench integrates with gear, with which all 50 fault samples, the 50 samples of the bench and every crossing ran. The CI host then stopped three start and loop runs of commit 0c73735 at reltol 3e-4 with "timestep too small" at node ph1, 2.5 to 2.7 ns after a phase edge, runs that had gone through on the development machine. Gear integration at reltol 1e-3 was cheaper, but it stopped start case 1 at ff_3v6_m40 at 409.4 ns, where both comparators of stage B flip their output latches just after the release, whatever gmin, rshunt, abstol, vntol or itl4 was set to. With trtol 5 instead of 7 gear takes finer steps through that flip and ran through it, at the Newton iterations of the trapezoidal setting, so the start-up and loop benches now integrate with gear at reltol 1e-3 and trtol 5. The stop is not understood further: each stop sits at a latch or phase edge, and a setting that runs through one such edge is not shown to run through every other one on every host.
+   Trapezoidal integration saves a quarter or more of the Newton iterations, but it stopped three kinds of run with "timestep too small" at node ibias: start case 1 at ff_3v6_m40 at 2.81 us with reltol 5e-4 (twenty start runs on the schematic stage), 2 of the comparator fault's 50 samples at their first decision in sign-off run E, and the comparator at the crossing ff_bcs_2v7_125. A damped form (xmu=0.4) stopped during the supply ramp. The start-up and loop benches therefore keep reltol 3e-4, with which that start ran through, and the comparator bench integrates with gear, with which all 50 fault samples, the 50 samples of the bench and every crossing ran. The CI host then stopped three start and loop runs of commit 0c73735 at reltol 3e-4 with "timestep too small" at node ph1, 2.5 to 2.7 ns after a phase edge, runs that had gone through on the development machine. Gear integration at reltol 1e-3 was cheaper, but it stopped start case 1 at ff_3v6_m40 at 409.4 ns, where both comparators of stage B flip their output latches just after the release, whatever gmin, rshunt, abstol, vntol or itl4 was set to. With trtol 5 instead of 7 gear takes finer steps through that flip and ran through it, at the Newton iterations of the trapezoidal setting, so the start-up and loop benches now integrate with gear at reltol 1e-3 and trtol 5. The stop is not understood further: each stop sits at a latch or phase edge, and a setting that runs through one such edge is not shown to run through every other one on every host. It is also not repeatable from one run to the next on the same machine. Sign-off run F ran all 20 start runs and the loop through with this setting, but `.ci/run` on the next commit, whose generated decks held the same lines, stopped start cases 1 and 5 at ff_3v6_m40 at 409.47 ns (node ibias) and start case 4 at ss_2v7_m40 at 3.50 us (node ph2). A rerun of that same case-1 deck by itself, beside the CI run, went past 409 ns. No integration setting is therefore shown to be safe, and the start-up and loop benches can still stop. This is open.
 
 Comparator
 ----------

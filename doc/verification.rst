@@ -96,7 +96,7 @@ Sign-off run F (see the README) ran both configurations side by side on the eigh
 
 The CPU time summed over both configurations and both faults is about 490 minutes, against about 540 in run E. Run F took 76 minutes from the start of .ci/run to its end, against 95 minutes for run E. The start runs ended after 63 minutes and the loop after 72, and the faults check ran from 72 to 76 minutes. The drawn stage's sign-off, whose DRC took 31 minutes beside the other runs, ended before the whole design's. A machine with two cores would need at least 245 minutes, well beyond CI's 120.
 
-The project's limit of 60 minutes on eight cores is therefore missed, and so is the 30-minute aim. The loop ended 9 minutes after the start runs, so both the loop's 67 minutes and the sum of about 490 CPU-minutes over eight cores (61 minutes) stand above the limit. Each run's time goes into the PSP devices: every start or loop run evaluates about 850 of them (256 in each stage, 242 in the sequencer, of which 176 are in its eight flip-flops, and 70 in the core flip-flops and inverter) at every Newton iteration, each with seven internal nodes, whether its nodes move or not. The loop run of run F took about 450 time points a clock period, most of them at the four phase edges, and 3.7 Newton iterations a time point, at about 12 ms of CPU an iteration. What would bring the sum down, not tried yet: fewer devices in the sequencer, whose flip-flops only act during a start, and fewer time points at the phase edges. Gear integration at reltol 1e-3 and trtol 5 took the place of trapezoidal integration at reltol 3e-4 for robustness, at the same Newton iterations (below); the start runs took 266 CPU-minutes in run F against 296 in run E, and the loop 67 against 78, which also includes the machine and the orbit that each run took.
+The next `.ci/run` on a clean clone (commit "Set the start-up and loop integration once, in the fixture both benches include", the same generated decks) took 72 minutes and 426 CPU-minutes, and failed: three start runs stopped with a time step too small and so ran shorter (design notes). The project's limit of 60 minutes on eight cores is therefore missed, and so is the 30-minute aim. The loop ended 9 minutes after the start runs, so both the loop's 67 minutes and the sum of about 490 CPU-minutes over eight cores (61 minutes) stand above the limit. Each run's time goes into the PSP devices: every start or loop run evaluates about 850 of them (256 in each stage, 242 in the sequencer, of which 176 are in its eight flip-flops, and 70 in the core flip-flops and inverter) at every Newton iteration, each with seven internal nodes, whether its nodes move or not. The loop run of run F took about 450 time points a clock period, most of them at the four phase edges, and 3.7 Newton iterations a time point, at about 12 ms of CPU an iteration. What would bring the sum down, not tried yet: fewer devices in the sequencer, whose flip-flops only act during a start, and fewer time points at the phase edges. Gear integration at reltol 1e-3 and trtol 5 took the place of trapezoidal integration at reltol 3e-4 for robustness, at the same Newton iterations (below); the start runs took 266 CPU-minutes in run F against 296 in run E, and the loop 67 against 78, which also includes the machine and the orbit that each run took.
 
 Time spent per run
 ~~~~~~~~~~~~~~~~~~

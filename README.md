@@ -61,7 +61,7 @@ The rows of signoff/chep.toml are simulated with the drawn stage, extracted from
 | logic_failures, logic_unknown_outputs, logic_checked_bits | | not built yet | | | |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not built yet | | | |
 
-Sign-off run F is `bash .ci/run` with an empty HOME on a clean clone of the commit "Close the start switches early in the sampling phase and integrate the start and loop benches with gear", with the locked files beside it, on the eight cores of the development machine. It took 76 minutes, over the project's 60-minute limit (doc/verification.rst). The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF PASS: DRC found nothing in the kit's KLayout deck, LVS matched, the extraction passed, stage_slope_extracted was met at every corner, and the planted Cs fault failed LVS. The whole design's sign-off ended SIGNOFF OPEN: every binding row that is built was met at every corner and in every start case (the comparator's stretch rows were missed, as the table shows), the planted comparator fault failed its row (sigma about 14.7 mV on both comparators), and what stays open is the list of parts not built yet. Sign-off run E, on the commit "Name the inner nets of the drawn stage and keep reltol 3e-4 in the loop benches", had missed free_run_peak_state at ss_2v7_125 from an overshoot of the start, and CI's own run of commit 0c73735 stopped three start and loop runs with a time step too small under trapezoidal integration on another host (design notes). Run F is the first run with the resized mux buffers and start switches and with gear integration in the start-up and loop benches. Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
+Sign-off run F is `bash .ci/run` with an empty HOME on a clean clone of the commit "Close the start switches early in the sampling phase and integrate the start and loop benches with gear", with the locked files beside it, on the eight cores of the development machine. It took 76 minutes, over the project's 60-minute limit (doc/verification.rst). The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF PASS: DRC found nothing in the kit's KLayout deck, LVS matched, the extraction passed, stage_slope_extracted was met at every corner, and the planted Cs fault failed LVS. The whole design's sign-off ended SIGNOFF OPEN: every binding row that is built was met at every corner and in every start case (the comparator's stretch rows were missed, as the table shows), the planted comparator fault failed its row (sigma about 14.7 mV on both comparators), and what stays open is the list of parts not built yet. Sign-off run E, on the commit "Name the inner nets of the drawn stage and keep reltol 3e-4 in the loop benches", had missed free_run_peak_state at ss_2v7_125 from an overshoot of the start, and CI's own run of commit 0c73735 stopped three start and loop runs with a time step too small under trapezoidal integration on another host (design notes). Run F is the first run with the resized mux buffers and start switches and with gear integration in the start-up and loop benches. The next `.ci/run`, on a clean clone of the commit "Set the start-up and loop integration once, in the fixture both benches include", whose generated decks held the same lines as run F's, ended SIGNOFF FAIL after 72 minutes: three of the twenty start runs stopped with a time step too small (design notes), and the loop gave 0.9658 mA where run F gave 0.9666 mA, so these transients do not repeat exactly from run to run here. The drawn stage signed off again. CI is therefore not reliably green, and that is open. Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
 
 Rows that are not met at every corner, and every part that is not built yet, stand in [signoff/pending](signoff/pending) with their reason.
 
