@@ -4,13 +4,15 @@
 .include ../spice/stage.spice
 .include ../spice/chep.spice
 
-* Start-up and loop runs integrate with gear at reltol 1e-3 and trtol 5. Trapezoidal integration
-* at reltol 3e-4 stopped start and loop runs with a time step too small on another host, and gear
-* at reltol 1e-3 with the default trtol stopped start case 1 at ff_3v6_m40 where a comparator latch
-* flips just after the release. Gear with trtol 5 ran through that point and took as many Newton
-* iterations as the trapezoidal setting over the first 3 us of start case 1 at tt (design notes).
+* Start-up and loop runs integrate with gear at reltol 1e-3, trtol 10 and chgtol 1e-15. The kit's
+* PSP devices have no Newton voltage limiting, and each time point starts from a prediction out of
+* the last points. A step across a fast logic edge then starts Newton up to a few volts outside the
+* rails, and now and then the iterations run away to NaN. The retries at smaller steps start from
+* that NaN, so the run stops with "timestep too small" (design notes). The default chgtol lets the
+* charge error of a node reach 1e-14 C, more than a small logic node holds, so their edges were
+* not resolved; at 1e-15 C they are, and trtol 10 takes back part of the cost on the analog nodes.
 * KLU halves the matrix time of this transient.
-.option method=gear reltol=1e-3 trtol=5 klu
+.option method=gear reltol=1e-3 trtol=10 chgtol=1e-15 klu
 
 * supplies, bench bias kept off vdda
 * The bias source has 10 MOhm of output resistance and the pin 1 pF of pad and routing. An ideal
