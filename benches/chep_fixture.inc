@@ -37,12 +37,10 @@ rrst rsts rst 100
 
 xchep vdda vddd vss ibias ph1 ph2 rst raw_a raw_b clk_core run chep
 
-* core capture, raw_a on the rising and raw_b on the falling edge of clk_core. The core holds its
-* register in reset while the entropy source is in reset, so the flops power up in a known state
+* core reset. The core holds its register in reset while the entropy source is in reset, so the
+* register powers up in a known state. Each bench adds the register itself, which captures raw_a
+* on the rising and raw_b on the falling edge of clk_core into qa and qb
 vrstb rstb 0 pwl(0 0 {trel} 0 {trel + 1n} {vddd})
-xclkn clk_corebar clk_core vddd vss sg13g2_inv_1
-xqa qa qan clk_core raw_a rstb vddd vss sg13g2_dfrbp_1
-xqb qb qbn clk_corebar raw_b rstb vddd vss sg13g2_dfrbp_1
 crun run vss 10f
 
 * saved nodes

@@ -2,6 +2,11 @@
 
 .include chep_fixture.inc
 
+* core register on the kit's flip-flops, so that every start counts the core's bit errors
+xclkn clk_corebar clk_core vddd vss sg13g2_inv_1
+xqa qa qan clk_core raw_a rstb vddd vss sg13g2_dfrbp_1
+xqb qb qbn clk_corebar raw_b rstb vddd vss sg13g2_dfrbp_1
+
 * start case: 1 shorted capacitors, 2 positive rail, 3 negative rail, 4 common-mode rail,
 * 5 beyond the range after a normal start
 * Each release point sits at its own place in the period: mid-ph1, 1.5 ns before and after a falling

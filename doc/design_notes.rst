@@ -76,7 +76,10 @@ Cheaper load in the stage bench converged poorly
    A stage bench whose next stage was only its input network (input select, comparators, Cs, Cf and switches, phases from the bench) took 7.4 Newton iterations a time point instead of 3.7 and about three times the CPU time, and moved slope_hi by 0.002. The stage bench keeps the whole next stage as its load.
 
 Time step too small under trapezoidal integration
-   Trapezoidal integration saves a quarter or more of the Newton iterations, but it stopped three kinds of run with "timestep too small" at node ibias: start case 1 at ff_3v6_m40 at 2.81 us with reltol 5e-4 (twenty start runs on the schematic stage), 2 of the comparator fault's 50 samples at their first decision in sign-off run E, and the comparator at the crossing ff_bcs_2v7_125. A damped form (xmu=0.4) stopped during the supply ramp. The start-up and loop benches therefore keep reltol 3e-4, with which that start ran through, and the comparator bench integrates with gear, with which all 50 fault samples, the 50 samples of the bench and every crossing ran. The CI host then stopped three start and loop runs of commit 0c73735 at reltol 3e-4 with "timestep too small" at node ph1, 2.5 to 2.7 ns after a phase edge, runs that had gone through on the development machine. Gear integration at reltol 1e-3 was cheaper, but it stopped start case 1 at ff_3v6_m40 at 409.4 ns, where both comparators of stage B flip their output latches just after the release, whatever gmin, rshunt, abstol, vntol or itl4 was set to. With trtol 5 instead of 7 gear takes finer steps through that flip and ran through it, at the Newton iterations of the trapezoidal setting, so the start-up and loop benches now integrate with gear at reltol 1e-3 and trtol 5. The stop is not understood further: each stop sits at a latch or phase edge, and a setting that runs through one such edge is not shown to run through every other one on every host. It is also not repeatable from one run to the next on the same machine. Sign-off run F ran all 20 start runs and the loop through with this setting, but `.ci/run` on the next commit, whose generated decks held the same lines, stopped start cases 1 and 5 at ff_3v6_m40 at 409.47 ns (node ibias) and start case 4 at ss_2v7_m40 at 3.50 us (node ph2). A rerun of that same case-1 deck by itself, beside the CI run, went past 409 ns. No integration setting is therefore shown to be safe, and the start-up and loop benches can still stop. This is open.
+   Trapezoidal integration saves a quarter or more of the Newton iterations, but it stopped three kinds of run with "timestep too small" at node ibias: start case 1 at ff_3v6_m40 at 2.81 us with reltol 5e-4 (twenty start runs on the schematic stage), 2 of the comparator fault's 50 samples at their first decision in sign-off run E, and the comparator at the crossing ff_bcs_2v7_125. A damped form (xmu=0.4) stopped during the supply ramp. The start-up and loop benches therefore keep reltol 3e-4, with which that start ran through, and the comparator bench integrates with gear, with which all 50 fault samples, the 50 samples of the bench and every crossing ran. The CI host then stopped three start and loop runs of commit 0c73735 at reltol 3e-4 with "timestep too small" at node ph1, 2.5 to 2.7 ns after a phase edge, runs that had gone through on the development machine. Gear integration at reltol 1e-3 was cheaper, but it stopped start case 1 at ff_3v6_m40 at 409.4 ns, where both comparators of stage B flip their output latches just after the release, whatever gmin, rshunt, abstol, vntol or itl4 was set to. With trtol 5 instead of 7 gear takes finer steps through that flip and ran through it, at the Newton iterations of the trapezoidal setting, so the start-up and loop benches now integrate with gear at reltol 1e-3 and trtol 5. Sign-off run F ran every start and loop run through with that setting, but `.ci/run` on the next commit, with the same generated decks, stopped start cases 1 and 5 at ff_3v6_m40 at 409.47 ns and start case 4 at ss_2v7_m40 at 3.50 us, and the CI host's run of commit e2d5b0c stopped start case 5 at ff_3v6_m40 at 5.07 us and the loop at 23.9 us (node ph1). Each stop sat at a latch or phase edge; the next entry gives the cause.
+
+Newton iterations that run away at logic edges
+   The stop of start case 1 at ff_3v6_m40 at 409.4 ns (gear, reltol 1e-3, default trtol) was traced with a diagnostic run that recorded, at every Newton iteration, the terminal voltages at which ngspice evaluated each PSP device (a preload outside the project, not committed). At the trial point 409.496 ns, 50.7 ps after the last accepted one, the output latch node of stage B's low comparator started Newton at -0.49 V, predicted from the previous points of its falling edge. The kit's PSP devices have no voltage limiting, so the next iterations put the stack node above it at 7 V, then 44 V, 1,130 V and in the 23rd iteration 5e11 V, where the devices returned NaN. ngspice then cut the step eight times, but each retry starts Newton from the last iterate, which was NaN, so the run stopped with "timestep too small". The node named in the message (ibias, ph1 or ph2) is only the first node in the list that held NaN. The same record with that setting and trtol 5 (gear, reltol 1e-3) over the first 2 us of the loop bench at tt counted 61 time points at which some iterate left the range -1 to 5 V, and 106 over 4 us, about three a period after the start, most of them in the sequencer's flip-flops during the reset and in the bench's core flip-flops and level shifters afterwards. Nearly all came back within a few iterations (the largest excursion that recovered reached 920 V); the stops are the rare ones that do not, which is why they came at random edges and with the last bits of the arithmetic. The predicted start lies far outside the rails when a step spans most of a fast logic edge: the truncation error of a node's charge is held to trtol times the larger of reltol times the charge and chgtol, and the default chgtol of 1e-14 C is more than a small logic node holds, so the steps never resolved those edges. With chgtol 1e-15 C the same 2 us took 0 such time points at trtol 7 and at trtol 10 (31,981 Newton iterations against 24,660), and trtol 10 was kept for the start-up and loop benches (over 4.5 us of the loop it left 4 such time points, all in the bench's core flip-flops at no more than -1.4 V); tighter reltol alone (3e-4) still left 6, and looser trtol left 17 (trtol 15) to 61 (trtol 20). The cost is about 30% more Newton iterations in those benches (verification notes).
 
 Comparator
 ----------

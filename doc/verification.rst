@@ -24,10 +24,10 @@ Benches
      - The OTA in the amplify configuration, loaded by the next stage's input network, with the stage's own Cs, Cf and switches from spice/sc_network.spice. Bias from the sampling phase held by bench-only high-value paths, loops broken by voltage and current injection, no transient operating point.
      - pm_dm_deg, pm_cm_deg, unity-gain frequencies, DC loop gains, operating-point and transient output common modes
    * - startup
-     - The whole loop from the one start that the parameter case names: 1 shorted capacitors (rst released mid-ph1), 2 positive differential rail (1.5 ns before a falling edge of ph2), 3 negative rail (1.5 ns after it), 4 common-mode rail (mid-ph2), 5 a state of 1.5 Vref forced by bench-only switches onto stage B's outputs for one sampling phase of stage A two periods after a normal start, with rst never asserted again. rst is held from power-up for 405 to 498 ns, while the bias settles. Every run stops about 31 periods after the loop closes, and case 5 about 31 periods after the loop closes again behind its guard event. KLU, reltol 3e-4 and a 2 ns step limit.
+     - The whole loop from the one start that the parameter case names: 1 shorted capacitors (rst released mid-ph1), 2 positive differential rail (1.5 ns before a falling edge of ph2), 3 negative rail (1.5 ns after it), 4 common-mode rail (mid-ph2), 5 a state of 1.5 Vref forced by bench-only switches onto stage B's outputs for one sampling phase of stage A two periods after a normal start, with rst never asserted again. rst is held from power-up for 405 to 498 ns, while the bias settles. Every run stops about 31 periods after the loop closes, and case 5 about 31 periods after the loop closes again behind its guard event. Core bits captured by sg13g2 flip-flops. Gear integration at reltol 1e-3, trtol 10 and chgtol 1e-15, KLU and a 2 ns step limit.
      - periods, decisions, peak_state, bit_errors, free_run_periods, cm_error_mv, guard_events, guard_recovery_periods (case 5) and the tap differentials below
    * - loop
-     - The whole loop for 200 periods after rst is released at 405 ns at the typical corner, core bits captured by sg13g2 flip-flops. KLU, reltol 3e-4 and a 2 ns step limit.
+     - The whole loop for 200 periods after rst is released at 405 ns at the typical corner, core bits captured by ideal flip-flops (XSPICE) with the input load of the sg13g2 flip-flop. Integration as in the start-up bench.
      - idd_ma, raw_ones, raw_bits, tap_dev_latch_mv, tap_dev_dac_mv, the start-up figures of this run and the tap differentials below
 
 The tap differentials are read 1 ns before every falling edge of ph1 and ph2 after the loop has closed, which is the latch instant of one stage and the end of the other stage's amplify phase. tap_ratio is the mean of (thp - thm) / (dacp - dacm), ideally 0.25, and tap_ratio_spread_ppm its standard deviation. th_diff_shift_mv and dac_diff_shift_mv are the mean of each difference less its level at the release of rst, and th_diff_spread_mv and dac_diff_spread_mv its standard deviation from decision to decision. Common-mode movements of the taps are left out, because only the differences move the map.
@@ -130,12 +130,15 @@ About 80% of each transient is spent evaluating the PSP devices, so the CPU time
    * - gear integration at reltol 3e-4 or 5e-4
      - the same two runs
      - 53,938 and 44,848 iterations over the 3 us at tt (692 s and 569 s), and both ran through 415 ns at ff_3v6_m40. Not kept, for the CPU time.
-   * - gear integration at reltol 1e-3 with trtol 5 (kept) or 3
+   * - gear integration at reltol 1e-3 with trtol 5 or 3
      - the same two runs, the tt run on the stage after the mux fix
-     - trtol 5: 37,849 against 37,407 iterations of trapezoidal integration at 3e-4 (451 s against 443 s), and the run at ff_3v6_m40 went through 415 ns (3,887 iterations) as did trtol 3 (3,958). Kept in the start-up and loop benches, because trapezoidal integration at 3e-4 stopped three runs with "timestep too small" at node ph1 on the CI host in its run of commit 0c73735 (start case 1 at tt at 1.63 us, one more start run and the loop at 13.9 us), although sign-off run E had run every start and loop run through on the development machine with the same setting, and eight start runs of case 1 at tt with the release moved by 0 to 91 ps ran through the first 3 us here.
+     - trtol 5: 37,849 against 37,407 iterations of trapezoidal integration at 3e-4 (451 s against 443 s), and the run at ff_3v6_m40 went through 415 ns (3,887 iterations) as did trtol 3 (3,958). Kept in the start-up and loop benches until the next row, because trapezoidal integration at 3e-4 stopped three runs with "timestep too small" at node ph1 on the CI host in its run of commit 0c73735 (start case 1 at tt at 1.63 us, one more start run and the loop at 13.9 us), although sign-off run E had run every start and loop run through on the development machine with the same setting, and eight start runs of case 1 at tt with the release moved by 0 to 91 ps ran through the first 3 us here.
    * - trapezoidal integration with xmu=0.4 (damped), reltol 5e-4
      - start case 1 at ff_3v6_m40
      - stopped at 4.4 ns during the supply ramp with "timestep too small". Not kept.
+   * - gear integration at reltol 1e-3 with trtol 10 and chgtol 1e-15 (kept)
+     - loop bench at tt, first 2 us, with every Newton iterate's device voltages recorded (design notes)
+     - 31,981 Newton iterations and no time point with an iterate outside -1 to 5 V, against 24,660 and 61 with trtol 5 and the default chgtol. Other settings on the same 2 us: chgtol 1e-15 with trtol 5, 7, 15 and 20: 43,471, 37,822, 26,339 and 22,217 iterations, 0, 0, 17 and 61 such time points; chgtol 2e-15 with trtol 7: 32,127 and 5; chgtol 5e-16 with trtol 20: 25,139 and 37; reltol 2e-3 with trtol 7 and chgtol 1e-15: 26,404 and 12; reltol 3e-4 with trtol 5: 38,179 and 6; reltol 5e-4, trtol 5 and chgtol 1e-15: 55,863 and 0; backward Euler (maxord 1): 80,526 and 4. With the kept setting, the first 4.5 us of the loop at tt (the run was stopped there) had 4 such time points, all in the bench's core flip-flops, none beyond -1.4 V and each back within 10 iterations, and start case 5 at ff_3v6_m40, ss_2v7_125 and ss_2v7_m40, stopped early to make room for a CI run, had 3, 1 and 2, none beyond 5.6 V.
    * - reltol 1e-3, or chgtol 1e-13, in the stage bench
      - stage bench, trapezoidal
      - 16,333 and 16,938 iterations against 27,005, but slopes moved by up to 0.005 and 0.004. Not kept.
