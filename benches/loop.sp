@@ -2,24 +2,12 @@
 
 .include chep_fixture.inc
 
-* core register as ideal flip-flops (XSPICE), switching at vddd/2. The start-up bench runs the
-* kit's flip-flops at every corner and start. Here their 70 transistors would add about 8% to the
-* devices evaluated at every Newton iteration of the longest run, and their small nodes gave the
-* last Newton iterates outside the rails in 4.5 us of the loop (design notes). Each input is loaded
-* like the kit's flip-flop: about 2 fF on D, and 5 fF on clk_core with the inverter for raw_b
-cqa raw_a vss 2f
-cqb raw_b vss 2f
-cclk clk_core vss 5f
-acore_in [raw_a raw_b clk_core rstb] [d_rawa d_rawb d_clk d_rstb] core_in
-.model core_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
-aclkn d_clk d_clkn core_inv
-arstn d_rstb d_rst core_inv
-.model core_inv d_inverter(rise_delay=10p fall_delay=10p)
-aqa d_rawa d_clk NULL d_rst d_qa NULL core_dff
-aqb d_rawb d_clkn NULL d_rst d_qb NULL core_dff
-.model core_dff d_dff(clk_delay=100p reset_delay=100p)
-acore_out [d_qa d_qb] [qa qb] core_out
-.model core_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
+* core register on the kit's flip-flops, as in the start-up bench. Ideal XSPICE flip-flops would
+* take 70 transistors out of every Newton iteration, but with any XSPICE device in the circuit
+* ngspice sets trtol to 1, and the loop then ran far slower (design notes)
+xclkn clk_corebar clk_core vddd vss sg13g2_inv_1
+xqa qa qan clk_core raw_a rstb vddd vss sg13g2_dfrbp_1
+xqb qb qbn clk_corebar raw_b rstb vddd vss sg13g2_dfrbp_1
 
 * rst held from power-up until the bias has settled, released mid-ph1
 .param rstlevel={vdd} trel=405n
