@@ -81,6 +81,9 @@ Time step too small under trapezoidal integration
 Newton iterations that run away at logic edges
    The stop of start case 1 at ff_3v6_m40 at 409.4 ns (gear, reltol 1e-3, default trtol) was traced with a diagnostic run that recorded, at every Newton iteration, the terminal voltages at which ngspice evaluated each PSP device (a preload outside the project, not committed). At the trial point 409.496 ns, 50.7 ps after the last accepted one, the output latch node of stage B's low comparator started Newton at -0.49 V, predicted from the previous points of its falling edge. The kit's PSP devices have no voltage limiting, so the next iterations put the stack node above it at 7 V, then 44 V, 1,130 V and in the 23rd iteration 5e11 V, where the devices returned NaN. ngspice then cut the step eight times, but each retry starts Newton from the last iterate, which was NaN, so the run stopped with "timestep too small". The node named in the message (ibias, ph1 or ph2) is only the first node in the list that held NaN. The same record with that setting and trtol 5 (gear, reltol 1e-3) over the first 2 us of the loop bench at tt counted 61 time points at which some iterate left the range -1 to 5 V, and 106 over 4 us, about three a period after the start, most of them in the sequencer's flip-flops during the reset and in the bench's core flip-flops and level shifters afterwards. Nearly all came back within a few iterations (the largest excursion that recovered reached 920 V); the stops are the rare ones that do not, which is why they came at random edges and with the last bits of the arithmetic. The predicted start lies far outside the rails when a step spans most of a fast logic edge: the truncation error of a node's charge is held to trtol times the larger of reltol times the charge and chgtol, and the default chgtol of 1e-14 C is more than a small logic node holds, so the steps never resolved those edges. With chgtol 1e-15 C the same 2 us took 0 such time points at trtol 7 and at trtol 10 (31,981 Newton iterations against 24,660), and trtol 10 was kept for the start-up and loop benches (over 4.5 us of the loop it left 4 such time points, all in the bench's core flip-flops at no more than -1.4 V); tighter reltol alone (3e-4) still left 6, and looser trtol left 17 (trtol 15) to 61 (trtol 20). The cost is about 30% more Newton iterations in those benches (verification notes).
 
+Ideal core register in the loop bench
+   To take the bench's 70-transistor core register out of every Newton iteration of the loop, the loop bench captured raw_a and raw_b with XSPICE flip-flops behind analog-to-digital bridges. ngspice then printed "Reducing trtol to 1 for xspice 'A' devices": with any XSPICE device in the circuit it lowers trtol to 1, ten times finer than the benches' setting, and the loop run of sign-off run H had used 93 CPU-minutes without ending, against 67 for the whole loop of run F, when the sign-off was stopped after 95 minutes. The loop bench keeps the kit's flip-flops, as the start-up bench does.
+
 Comparator
 ----------
 

@@ -27,7 +27,7 @@ Benches
      - The whole loop from the one start that the parameter case names: 1 shorted capacitors (rst released mid-ph1), 2 positive differential rail (1.5 ns before a falling edge of ph2), 3 negative rail (1.5 ns after it), 4 common-mode rail (mid-ph2), 5 a state of 1.5 Vref forced by bench-only switches onto stage B's outputs for one sampling phase of stage A two periods after a normal start, with rst never asserted again. rst is held from power-up for 405 to 498 ns, while the bias settles. Every run stops about 31 periods after the loop closes, and case 5 about 31 periods after the loop closes again behind its guard event. Core bits captured by sg13g2 flip-flops. Gear integration at reltol 1e-3, trtol 10 and chgtol 1e-15, KLU and a 2 ns step limit.
      - periods, decisions, peak_state, bit_errors, free_run_periods, cm_error_mv, guard_events, guard_recovery_periods (case 5) and the tap differentials below
    * - loop
-     - The whole loop for 200 periods after rst is released at 405 ns at the typical corner, core bits captured by ideal flip-flops (XSPICE) with the input load of the sg13g2 flip-flop. Integration as in the start-up bench.
+     - The whole loop for 200 periods after rst is released at 405 ns at the typical corner, core bits captured by sg13g2 flip-flops. Integration as in the start-up bench.
      - idd_ma, raw_ones, raw_bits, tap_dev_latch_mv, tap_dev_dac_mv, the start-up figures of this run and the tap differentials below
 
 The tap differentials are read 1 ns before every falling edge of ph1 and ph2 after the loop has closed, which is the latch instant of one stage and the end of the other stage's amplify phase. tap_ratio is the mean of (thp - thm) / (dacp - dacm), ideally 0.25, and tap_ratio_spread_ppm its standard deviation. th_diff_shift_mv and dac_diff_shift_mv are the mean of each difference less its level at the release of rst, and th_diff_spread_mv and dac_diff_spread_mv its standard deviation from decision to decision. Common-mode movements of the taps are left out, because only the differences move the map.
@@ -60,43 +60,41 @@ The threshold-tap fault waits for the model, and the XOR-4 spacing fault for che
 CPU time
 --------
 
-Sign-off run F (see the README) ran both configurations side by side on the eight cores of the development machine. signoff starts the runs of a configuration in the order of the specification's rows, which would put the 200-period loop last, so .ci/run starts every run of signoff/chep.toml at once (`-j 100`) and raises the loop's priority so that it keeps a core of its own, while signoff/stage.toml runs beside it two runs at a time. The CPU time of every ngspice run of run F was read from its process every 10 s, so a run's figure can be short by up to 10 s. DRC, LVS, extraction and the drawing are not in the table; .ci/run as a whole used 491 CPU-minutes (the shell's own count).
+Sign-off run H is `bash .ci/run` with an empty HOME on a clean clone of the commit "Capture the loop bench's core bits with ideal flip-flops, and record why the transients stopped", on the eight cores of the development machine. signoff starts the runs of a configuration in the order of the specification's rows, which would put the 200-period loop last, so .ci/run starts every run of signoff/chep.toml at once (`-j 100`) and raises the loop's priority so that it keeps a core of its own, while signoff/stage.toml runs beside it two runs at a time. The CPU time of every ngspice run was read from its process every 10 s, so a run's figure can be short by up to 10 s. Run H was stopped after 95 minutes, before its faults check and its report, because its loop ran with ideal XSPICE flip-flops, with which ngspice lowers trtol to 1 (design notes). Its 20 start runs and every other run had ended by then; the start-up and fixture decks of run H are those of the final commit, whose loop bench has the kit's flip-flops again. That loop was run by itself on a clean clone of the final commit (`signoff sim signoff/chep.toml loop --corner tt`, run J), with the machine otherwise idle. DRC, LVS, extraction and the drawing are not in the table.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in a sign-off
-     - CPU time of one run (run F)
-     - CPU time in a sign-off (run F)
+     - CPU time of one run
+     - CPU time in a sign-off
    * - stage (signoff/chep.toml)
      - 4 corners and 20 mismatch samples at tt, extracted stage
-     - 179 to 224 s
-     - 81 minutes
+     - 155 to 194 s (run H)
+     - 71 minutes (run H; 81 in run F)
    * - comparator
      - 50 mismatch samples at tt, and 50 more for the planted fault
-     - 30 to 35 s, gear integration
-     - 28 minutes for the samples, 26 minutes for the fault
+     - 27 to 31 s, gear integration (run H)
+     - 24 minutes for the samples (run H), 26 minutes for the fault (run F, the same deck)
    * - loopgain
      - 4 corners
-     - 14 to 25 s
-     - 1.4 minutes
+     - 13 to 20 s (run H)
+     - 1.2 minutes
    * - startup
      - 5 start cases at 4 corners, extracted stage
-     - 648 to 1,068 s (10.8 to 17.8 minutes), the longest for case 5
-     - 266 minutes
+     - 767 to 1,257 s (12.8 to 21.0 minutes, run H), the longest for case 5 at ff_3v6_m40; 648 to 1,068 s in run F
+     - 309 minutes (run H; 266 in run F)
    * - loop
      - tt, extracted stage
-     - 67.4 minutes (25.7 us, 346,629 Newton iterations, 92,916 time points)
-     - 67.4 minutes
+     - 69.0 minutes by itself (run J: 25.7 us, 450,585 Newton iterations, 130,757 time points); 67.4 minutes in run F
+     - 69.0 minutes
    * - stage (signoff/stage.toml)
      - DRC, LVS, extraction, 4 corners on the extracted stage, and the planted fault
-     - DRC 81 s alone (`make layout`) and 31 minutes beside the other runs, LVS and extraction about 1 minute each, 183 to 217 s a corner
-     - 13 minutes of ngspice, and the DRC
+     - 160 to 197 s a corner (run H); DRC 81 s alone (`make layout`) and 405 s beside the other runs in run H
+     - 12 minutes of ngspice, and the DRC
 
-The CPU time summed over both configurations and both faults is about 490 minutes, against about 540 in run E. Run F took 76 minutes from the start of .ci/run to its end, against 95 minutes for run E. The start runs ended after 63 minutes and the loop after 72, and the faults check ran from 72 to 76 minutes. The drawn stage's sign-off, whose DRC took 31 minutes beside the other runs, ended before the whole design's. A machine with two cores would need at least 245 minutes, well beyond CI's 120.
-
-The next `.ci/run` on a clean clone (commit "Set the start-up and loop integration once, in the fixture both benches include", the same generated decks) took 72 minutes and 426 CPU-minutes, and failed: three start runs stopped with a time step too small and so ran shorter (design notes). The project's limit of 60 minutes on eight cores is therefore missed, and so is the 30-minute aim. The loop ended 9 minutes after the start runs, so both the loop's 67 minutes and the sum of about 490 CPU-minutes over eight cores (61 minutes) stand above the limit. Each run's time goes into the PSP devices: every start or loop run evaluates about 850 of them (256 in each stage, 242 in the sequencer, of which 176 are in its eight flip-flops, and 70 in the core flip-flops and inverter) at every Newton iteration, each with seven internal nodes, whether its nodes move or not. The loop run of run F took about 450 time points a clock period, most of them at the four phase edges, and 3.7 Newton iterations a time point, at about 12 ms of CPU an iteration. What would bring the sum down, not tried yet: fewer devices in the sequencer, whose flip-flops only act during a start, and fewer time points at the phase edges. Gear integration at reltol 1e-3 and trtol 5 took the place of trapezoidal integration at reltol 3e-4 for robustness, at the same Newton iterations (below); the start runs took 266 CPU-minutes in run F against 296 in run E, and the loop 67 against 78, which also includes the machine and the orbit that each run took.
+The CPU time summed over both configurations and both faults is about 513 minutes: the runs of run H, the loop of run J and the comparator fault as measured in run F, without DRC, LVS and extraction. Run H's start runs ended 65 minutes after .ci/run began. The loop is one run that nothing can split; it took 69 CPU-minutes by itself in run J with 450,585 Newton iterations, against 346,629 iterations and 67 CPU-minutes beside the other runs in run F, because the finer steps through the logic edges cost about 30% more iterations (design notes). In .ci/run it shares the machine with the start runs for most of its time, which slows each iteration. A sign-off of the final commit therefore takes at least the loop and the faults check after it, about 74 minutes on eight cores: over the project's limit of 60 minutes and its aim of 30. A machine with two cores would need at least 256 minutes, beyond CI's 120. Each run's time goes into the PSP devices: every start or loop run evaluates about 850 of them (256 in each stage, 242 in the sequencer, of which 176 are in its eight flip-flops, and 70 in the core flip-flops and inverter) at every Newton iteration, each with seven internal nodes, whether its nodes move or not. What would bring the loop down, not tried yet: fewer devices in the sequencer, whose flip-flops only act during a start. A core register without transistors would save the 70 devices of the bench's own flip-flops, but ngspice's XSPICE flip-flops lower trtol to 1 (design notes).
 
 Time spent per run
 ~~~~~~~~~~~~~~~~~~
