@@ -61,7 +61,7 @@ The rows of signoff/chep.toml are simulated with the drawn stage, extracted from
 | logic_failures, logic_unknown_outputs, logic_checked_bits | | not built yet | | | |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not built yet | | | |
 
-Sign-off run H is `bash .ci/run` with an empty HOME on a clean clone of the commit "Capture the loop bench's core bits with ideal flip-flops, and record why the transients stopped", with the locked files beside it, on the eight cores of the development machine. Its start-up and loop benches integrate with gear at trtol 10 and chgtol 1e-15, which resolves the logic edges that had stopped earlier runs at random with a time step too small (design notes). All twenty start runs ran through, and their figures in the table are read from run H's outputs by the bench's own figure script. Run H was stopped after 95 minutes, before its faults check and its report, because its loop bench then captured the core bits with XSPICE flip-flops, with which ngspice lowers trtol to 1 and the loop ran far longer. The final commit keeps the kit's flip-flops in the loop bench, and its loop ran by itself on a clean clone (run J: `signoff sim signoff/chep.toml loop --corner tt`). The start-up decks of the final commit are those of run H. The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF PASS in run H: DRC found nothing in the kit's KLayout deck, LVS matched, the extraction passed, stage_slope_extracted was met at every corner (1.9173 to 1.9549), and the planted Cs fault failed LVS. The stage, comparator and loopgain benches are unchanged since sign-off run F (the commit "Close the start switches early in the sampling phase and integrate the start and loop benches with gear"), so their rows name run F, in which the whole design's sign-off ended SIGNOFF OPEN with every built binding row met and the planted comparator fault failing its row (sigma about 14.7 mV on both comparators). The loop of run J gave 0.966 mA and 0.4800 ones and took 69 CPU-minutes by itself, so a sign-off of the final commit takes about 74 minutes, over the project's 60-minute limit (doc/verification.rst). Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
+Sign-off run H is `bash .ci/run` with an empty HOME on a clean clone of the commit "Capture the loop bench's core bits with ideal flip-flops, and record why the transients stopped", with the locked files beside it, on the eight cores of the development machine. Its start-up and loop benches integrate with gear at trtol 10 and chgtol 1e-15, which resolves the logic edges that had stopped earlier runs at random with a time step too small (design notes). All twenty start runs ran through, and their figures in the table are read from run H's outputs by the bench's own figure script. Run H was stopped after 95 minutes, before its faults check and its report, because its loop bench then captured the core bits with XSPICE flip-flops, with which ngspice lowers trtol to 1 and the loop ran far longer. The final commit keeps the kit's flip-flops in the loop bench, and its loop ran by itself on a clean clone (run J: `signoff sim signoff/chep.toml loop --corner tt`). The start-up decks of the final commit are those of run H. The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF PASS in run H: DRC found nothing in the kit's KLayout deck, LVS matched, the extraction passed, stage_slope_extracted was met at every corner (1.9173 to 1.9549), and the planted Cs fault failed LVS. The stage, comparator and loopgain benches are unchanged since sign-off run F (the commit "Close the start switches early in the sampling phase and integrate the start and loop benches with gear"), so their rows name run F, in which the whole design's sign-off ended SIGNOFF OPEN with every built binding row met and the planted comparator fault failing its row (sigma about 14.7 mV on both comparators). The loop of run J gave 0.966 mA and a ones fraction of 0.48 of 400 bits, and took 69 CPU-minutes by itself, so a sign-off of the final commit takes about 74 minutes, over the project's 60-minute limit (doc/verification.rst). Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
 
 Rows that are not met at every corner, and every part that is not built yet, stand in [signoff/pending](signoff/pending) with their reason.
 
