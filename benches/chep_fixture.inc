@@ -37,13 +37,19 @@ rrst rsts rst 100
 
 xchep vdda vddd vss ibias ph1 ph2 rst raw_a raw_b clk_core run chep
 
-* core reset. The core holds its register in reset while the entropy source is in reset, so the
-* register powers up in a known state. Each bench adds the register itself, which captures raw_a
-* on the rising and raw_b on the falling edge of clk_core into qa and qb
-vrstb rstb 0 pwl(0 0 {trel} 0 {trel + 1n} {vddd})
+* The core's inputs as loads: the run flag's wiring, and the pins of the core register that takes
+* the raw bits, D of sg13g2_dfrbp_1 on raw_a and raw_b and CLK with the sg13g2_inv_1 that inverts it
+* for raw_b on clk_core (pin capacitances of the typical library). The register captures raw_a on
+* the rising and raw_b on the falling edge of clk_core, and scripts/loop_figures.tcl reads each bit
+* across its capture edge. The register itself, 70 transistors, took 12% of the CPU time of the
+* loop's first 2 us (verification notes), and XSPICE flip-flops would lower trtol to 1 for the whole
+* circuit (design notes).
 crun run vss 10f
+cla raw_a vss 1.55f
+clb raw_b vss 1.55f
+clc clk_core vss 5.67f
 
 * saved nodes
 .save v(ph1) v(ph2) v(rst) v(xchep.rst_s) v(xchep.ahi) v(xchep.alo) v(xchep.bhi) v(xchep.blo)
 .save v(xchep.ap) v(xchep.am) v(xchep.bp) v(xchep.bm) v(xchep.vcm) v(xchep.dacp) v(xchep.dacm)
-.save v(xchep.thp) v(xchep.thm) v(qa) v(qb) v(run) v(xchep.runa) v(vdda) v(vddd) i(vdd)
+.save v(xchep.thp) v(xchep.thm) v(raw_a) v(raw_b) v(clk_core) v(run) v(xchep.runa) v(vdda) v(vddd) i(vdd)

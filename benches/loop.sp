@@ -2,13 +2,6 @@
 
 .include chep_fixture.inc
 
-* core register on the kit's flip-flops, as in the start-up bench. Ideal XSPICE flip-flops would
-* take 70 transistors out of every Newton iteration, but with any XSPICE device in the circuit
-* ngspice sets trtol to 1, and the loop then ran far slower (design notes)
-xclkn clk_corebar clk_core vddd vss sg13g2_inv_1
-xqa qa qan clk_core raw_a rstb vddd vss sg13g2_dfrbp_1
-xqb qb qbn clk_corebar raw_b rstb vddd vss sg13g2_dfrbp_1
-
 * rst held from power-up until the bias has settled, released mid-ph1
 .param rstlevel={vdd} trel=405n
 
@@ -31,8 +24,9 @@ let xb = v(xchep.bp) - v(xchep.bm)
 let cma = (v(xchep.ap) + v(xchep.am)) / 2 - v(xchep.vcm)
 let cmb = (v(xchep.bp) + v(xchep.bm)) / 2 - v(xchep.vcm)
 let vref = v(xchep.dacp) - v(xchep.dacm)
-let qa = v(qa)
-let qb = v(qb)
+let rawa = v(raw_a)
+let rawb = v(raw_b)
+let clk = v(clk_core)
 let run = v(run)
 let runa = v(xchep.runa)
 let thp = v(xchep.thp)
@@ -41,10 +35,10 @@ let dacp = v(xchep.dacp)
 let dacm = v(xchep.dacm)
 let vdda = v(vdda)
 let vddd = v(vddd)
-linearize ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref qa qb run runa thp thm dacp dacm vdda vddd
+linearize ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref rawa rawb clk run runa thp thm dacp dacm vdda vddd
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata loop.txt ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref qa qb run runa thp thm dacp dacm vdda vddd
+wrdata loop.txt ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref rawa rawb clk run runa thp thm dacp dacm vdda vddd
 .endc
 .end

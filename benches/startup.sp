@@ -2,11 +2,6 @@
 
 .include chep_fixture.inc
 
-* core register on the kit's flip-flops, so that every start counts the core's bit errors
-xclkn clk_corebar clk_core vddd vss sg13g2_inv_1
-xqa qa qan clk_core raw_a rstb vddd vss sg13g2_dfrbp_1
-xqb qb qbn clk_corebar raw_b rstb vddd vss sg13g2_dfrbp_1
-
 * start case: 1 shorted capacitors, 2 positive rail, 3 negative rail, 4 common-mode rail,
 * 5 beyond the range after a normal start
 * Each release point sits at its own place in the period: mid-ph1, 1.5 ns before and after a falling
@@ -49,8 +44,9 @@ let xb = v(xchep.bp) - v(xchep.bm)
 let cma = (v(xchep.ap) + v(xchep.am)) / 2 - v(xchep.vcm)
 let cmb = (v(xchep.bp) + v(xchep.bm)) / 2 - v(xchep.vcm)
 let vref = v(xchep.dacp) - v(xchep.dacm)
-let qa = v(qa)
-let qb = v(qb)
+let rawa = v(raw_a)
+let rawb = v(raw_b)
+let clk = v(clk_core)
 let run = v(run)
 let runa = v(xchep.runa)
 let thp = v(xchep.thp)
@@ -59,10 +55,10 @@ let dacp = v(xchep.dacp)
 let dacm = v(xchep.dacm)
 let vdda = v(vdda)
 let vddd = v(vddd)
-linearize ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref qa qb run runa thp thm dacp dacm vdda vddd
+linearize ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref rawa rawb clk run runa thp thm dacp dacm vdda vddd
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata start.txt ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref qa qb run runa thp thm dacp dacm vdda vddd
+wrdata start.txt ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref rawa rawb clk run runa thp thm dacp dacm vdda vddd
 .endc
 .end

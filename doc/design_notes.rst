@@ -70,7 +70,7 @@ Ladder droop at the end of the amplify phase
    At ss_2v7_125 Vref sat 2.3 to 3.6 mV below its resting value at the end of the amplify phase, and the shortfall grew with the DAC kick, which cost about 0.006 of slope on the outer branches. The DAC charge settles through the string, whose middle tap also carries the sampling network of the next stage. The ladder now runs at 200 uA with 625 Ohm segments, which halved the variation across a branch.
 
 Tap differences that follow the decisions
-   The loop's thp - thm and dacp - dacm varied from decision to decision while their ratio stayed at 0.25 within a few ppm, so the whole string current moved with the DAC charge drawn at the top tap. With the 200 uA ladder the DAC spread was 0.73 to 0.80 mV at tt and 1.00 to 1.11 mV at ss_2v7_125 and ss_2v7_m40 (start runs on the schematic stage), above the 1 mV aim, and the mean of dacp - dacm drifted up to 17 mV after the release of rst. Each DAC kick on dacp reached the mirror gate through the gate-drain capacitance of the 200 um output device, and the gate recovers over tens of nanoseconds. For a fixed mirror ratio the charge error does not depend on the gate capacitance, which is why 1 pF from the gate to vdda did not help. Capacitors on the taps made it worse (3.5 mV with 10 pF from dacp to dacm, 1.1 mV with 10 pF from vcm to vss), because the string then recovers more slowly than a phase. With the output device replaced by an ideal 200 uA source the spread fell from 0.74 to 0.55 mV at tt (start case 1, first 2.5 us), which is the string's own recovery. The output device now has a cascode (200u/0.5u) matched in the input branch, biased by a diode at 10 uA that a 2.5 uA copy of the mirror feeds through a 1:4 NMOS mirror. Both devices of the output keep 0.11 V or more above their saturation voltage with dacp at 1.93 V from 2.7 V at ss_2v7_125. The spread is now 0.57 mV at tt and 0.67 to 0.89 mV at the slow corners in the same short runs, and the drift after release is -1.9 to -3.6 mV. Vref moved by at most 0.4% at every corner and crossing, and the supply grows by about 14 uA. At ss_2v7_125 the taps still settle by 1 to 2 mV when rst is released, because the cascode bias comes up only after the mirror's own sink.
+   The loop's thp - thm and dacp - dacm varied from decision to decision while their ratio stayed at 0.25 within a few ppm, so the whole string current moved with the DAC charge drawn at the top tap. With the 200 uA ladder the DAC spread was 0.73 to 0.80 mV at tt and 1.00 to 1.11 mV at ss_2v7_125 and ss_2v7_m40 (start runs on the schematic stage), above the 1 mV aim, and the mean of dacp - dacm drifted up to 17 mV after the release of rst. Each DAC kick on dacp reached the mirror gate through the gate-drain capacitance of the 200 um output device, and the gate recovers over tens of nanoseconds. For a fixed mirror ratio the charge error does not depend on the gate capacitance, which is why 1 pF from the gate to vdda did not help. Capacitors on the taps made it worse (3.5 mV with 10 pF from dacp to dacm, 1.1 mV with 10 pF from vcm to vss), because the string then recovers more slowly than a phase. With the output device replaced by an ideal 200 uA source the spread fell from 0.74 to 0.55 mV at tt (start case 1, first 2.5 us), which is the string's own recovery. The output device now has a cascode (200u/0.5u) matched in the input branch, biased by a diode at 10 uA that a 2.5 uA copy of the mirror feeds through a 1:4 NMOS mirror. Both devices of the output keep 0.11 V or more above their saturation voltage with dacp at 1.93 V from 2.7 V at ss_2v7_125. The spread is now 0.57 mV at tt and 0.67 to 0.89 mV at the slow corners in the same short runs, and the drift after release is -1.9 to -3.6 mV. Vref moved by at most 0.4% at every corner and crossing, and the supply grows by about 14 uA. At ss_2v7_125 the taps still settle by 1 to 2 mV when rst is released, because the cascode bias comes up only after the mirror's own sink. With the drawn stage the taps still gave more: 1 and 4 pF from dacp to dacm raised the spread to 1.36 and 3.25 mV against 1.22 mV without them (loop bench at tt, first 3 us, 34 edges), so the DAC taps would need a buffer, whose current the supply row has little room for (0.966 mA against 1.0 mA).
 
 Cheaper load in the stage bench converged poorly
    A stage bench whose next stage was only its input network (input select, comparators, Cs, Cf and switches, phases from the bench) took 7.4 Newton iterations a time point instead of 3.7 and about three times the CPU time, and moved slope_hi by 0.002. The stage bench keeps the whole next stage as its load.
@@ -81,8 +81,11 @@ Time step too small under trapezoidal integration
 Newton iterations that run away at logic edges
    The stop of start case 1 at ff_3v6_m40 at 409.4 ns (gear, reltol 1e-3, default trtol) was traced with a diagnostic run that recorded, at every Newton iteration, the terminal voltages at which ngspice evaluated each PSP device (a preload outside the project, not committed). At the trial point 409.496 ns, 50.7 ps after the last accepted one, the output latch node of stage B's low comparator started Newton at -0.49 V, predicted from the previous points of its falling edge. The kit's PSP devices have no voltage limiting, so the next iterations put the stack node above it at 7 V, then 44 V, 1,130 V and in the 23rd iteration 5e11 V, where the devices returned NaN. ngspice then cut the step eight times, but each retry starts Newton from the last iterate, which was NaN, so the run stopped with "timestep too small". The node named in the message (ibias, ph1 or ph2) is only the first node in the list that held NaN. The same record with that setting and trtol 5 (gear, reltol 1e-3) over the first 2 us of the loop bench at tt counted 61 time points at which some iterate left the range -1 to 5 V, and 106 over 4 us, about three a period after the start, most of them in the sequencer's flip-flops during the reset and in the bench's core flip-flops and level shifters afterwards. Nearly all came back within a few iterations (the largest excursion that recovered reached 920 V); the stops are the rare ones that do not, which is why they came at random edges and with the last bits of the arithmetic. The predicted start lies far outside the rails when a step spans most of a fast logic edge: the truncation error of a node's charge is held to trtol times the larger of reltol times the charge and chgtol, and the default chgtol of 1e-14 C is more than a small logic node holds, so the steps never resolved those edges. With chgtol 1e-15 C the same 2 us took 0 such time points at trtol 7 and at trtol 10 (31,981 Newton iterations against 24,660), and trtol 10 was kept for the start-up and loop benches (over 4.5 us of the loop it left 4 such time points, all in the bench's core flip-flops at no more than -1.4 V); tighter reltol alone (3e-4) still left 6, and looser trtol left 17 (trtol 15) to 61 (trtol 20). The cost is about 30% more Newton iterations in those benches (verification notes).
 
-Ideal core register in the loop bench
-   To take the bench's 70-transistor core register out of every Newton iteration of the loop, the loop bench captured raw_a and raw_b with XSPICE flip-flops behind analog-to-digital bridges. ngspice then printed "Reducing trtol to 1 for xspice 'A' devices": with any XSPICE device in the circuit it lowers trtol to 1, ten times finer than the benches' setting, and the loop run of sign-off run H had used 93 CPU-minutes without ending, against 67 for the whole loop of run F, when the sign-off was stopped after 95 minutes. The loop bench keeps the kit's flip-flops, as the start-up bench does.
+Range guard at the first edge after a reset
+   Start case 2 at ss_2v7_125 restarts once through the range guard right after its release, in every run of it so far. In a single run of the current tree the stage reset fell at 498.6 ns and rose again at 505.1 ns; ph1 rose at 503 ns while stage B's comparator outputs still held the level that rst precharges them to (2.70 V, falling only between 504 and 505 ns), and the guard takes the decisions on the rising phase edges. Most likely it read the precharged outputs as two outer decisions. The restart costs about one period, and all three decisions still come 4.01 periods after release against the 20 of the startup row. Not yet mended: the guard would have to ignore its first edge after a reset, a change to the sequencer that needs its own bench and the twenty start runs again.
+
+Core register in the start-up and loop benches
+   The benches captured raw_a and raw_b in a core register of the kit's flip-flops (two sg13g2_dfrbp_1 and an sg13g2_inv_1, 70 transistors), which every Newton iteration evaluated. To take them out, the loop bench first captured the bits with XSPICE flip-flops behind analog-to-digital bridges. ngspice then printed "Reducing trtol to 1 for xspice 'A' devices": with any XSPICE device in the circuit it lowers trtol to 1, ten times finer than the benches' setting, and the loop run of sign-off run H had used 93 CPU-minutes without ending, against 67 for the whole loop of run F, when the sign-off was stopped after 95 minutes. The benches now keep only the register's pin capacitances on raw_a, raw_b and clk_core, and the figure script reads each bit from the level shifter's output 1 ns before and 0.5 ns after its capture edge, wider than the register's setup and hold times in the slow library. Over the first 3 us of the loop bench at tt with the register in place, the 39 bits read both ways agreed, and each raw bit changed at least 22 ns before and 64 ns after its capture edge. The first 2 us of the loop took 292 s without the register against 332 s with it, side by side (verification notes). The same 2 us without the register had 3 time points with an iterate outside -1 to 5 V, all in the output devices of the raw_a and raw_b level shifters at no worse than -1.5 V, against none with it.
 
 Comparator
 ----------

@@ -24,13 +24,15 @@ Benches
      - The OTA in the amplify configuration, loaded by the next stage's input network, with the stage's own Cs, Cf and switches from spice/sc_network.spice. Bias from the sampling phase held by bench-only high-value paths, loops broken by voltage and current injection, no transient operating point.
      - pm_dm_deg, pm_cm_deg, unity-gain frequencies, DC loop gains, operating-point and transient output common modes
    * - startup
-     - The whole loop from the one start that the parameter case names: 1 shorted capacitors (rst released mid-ph1), 2 positive differential rail (1.5 ns before a falling edge of ph2), 3 negative rail (1.5 ns after it), 4 common-mode rail (mid-ph2), 5 a state of 1.5 Vref forced by bench-only switches onto stage B's outputs for one sampling phase of stage A two periods after a normal start, with rst never asserted again. rst is held from power-up for 405 to 498 ns, while the bias settles. Every run stops about 31 periods after the loop closes, and case 5 about 31 periods after the loop closes again behind its guard event. Core bits captured by sg13g2 flip-flops. Gear integration at reltol 1e-3, trtol 10 and chgtol 1e-15, KLU and a 2 ns step limit.
+     - The whole loop from the one start that the parameter case names: 1 shorted capacitors (rst released mid-ph1), 2 positive differential rail (1.5 ns before a falling edge of ph2), 3 negative rail (1.5 ns after it), 4 common-mode rail (mid-ph2), 5 a state of 1.5 Vref forced by bench-only switches onto stage B's outputs for one sampling phase of stage A two periods after a normal start, with rst never asserted again. rst is held from power-up for 405 to 498 ns, while the bias settles. Every run stops about 31 periods after the loop closes, and case 5 about 31 periods after the loop closes again behind its guard event. The core register is present as the pin loads of sg13g2_dfrbp_1 and sg13g2_inv_1 on raw_a, raw_b and clk_core, and each core bit is the level shifter's output read 1 ns before and 0.5 ns after its capture edge of clk_core (rising for raw_a, falling for raw_b), a window wider than the register's setup and hold times in the kit's slow library (0.84 and 0.31 ns); a bit that differs at the two instants counts as a bit error. Gear integration at reltol 1e-3, trtol 10 and chgtol 1e-15, KLU and a 2 ns step limit.
      - periods, decisions, peak_state, bit_errors, free_run_periods, cm_error_mv, guard_events, guard_recovery_periods (case 5) and the tap differentials below
    * - loop
-     - The whole loop for 200 periods after rst is released at 405 ns at the typical corner, core bits captured by sg13g2 flip-flops. Integration as in the start-up bench.
+     - The whole loop for 200 periods after rst is released at 405 ns at the typical corner, core bits read and integration as in the start-up bench.
      - idd_ma, raw_ones, raw_bits, tap_dev_latch_mv, tap_dev_dac_mv, the start-up figures of this run and the tap differentials below
 
 The tap differentials are read 1 ns before every falling edge of ph1 and ph2 after the loop has closed, which is the latch instant of one stage and the end of the other stage's amplify phase. tap_ratio is the mean of (thp - thm) / (dacp - dacm), ideally 0.25, and tap_ratio_spread_ppm its standard deviation. th_diff_shift_mv and dac_diff_shift_mv are the mean of each difference less its level at the release of rst, and th_diff_spread_mv and dac_diff_spread_mv its standard deviation from decision to decision. Common-mode movements of the taps are left out, because only the differences move the map.
+
+Start case 2 at ss_2v7_125 is the one start run in which the range guard fires without being driven to it: in sign-off run H, in the clean-clone run of an earlier commit, and in a single run of this tree (`signoff sim`, guard_events 1). In the single run rst fell at 495.5 ns, 1.5 ns before a falling edge of ph2, the stage reset rst_s fell at 498.6 ns and rose again at 505.1 ns: the guard fired 6.5 ns after the stage reset was released, before the start sequence had taken a decision, and the sequencer parked both stages and started again at 623.6 ns. ph1 rose at 503 ns, where stage B's comparator outputs still stood at 2.70 V, the level that rst precharges them to, and fell only between 504 and 505 ns; the guard, which takes the decisions on the rising phase edges, most likely read that precharged level as two outer decisions. The guard's read of the first edge after a reset is a design note to be resolved; the run meets every row. All three decisions of both stages followed 4.01 periods after the release of rst (guard_recovery_periods 3.94), within the startup row's 20 periods, and every other row of the run was met.
 
 The benches stage_logic, sequencer, logic_cells, level_shifter and ladder check single blocks while they are designed. They have no locked row, so `signoff run` does not run them. `make crossings` runs them with the comparator, loopgain and stage benches at the crossings of the ranges (see below).
 
@@ -54,6 +56,8 @@ Planted faults
      - One Cs unit of the positive side left out of the drawn array (tests/faults/cs_unit.patch).
      - LVS of signoff/stage.toml.
      - LVS fails with the positive Cs array at 288 um2 of cap_cmim in the layout against 304 um2 in the schematic, and the drawing and extraction run through. About a minute of CPU. Caught again in sign-off run D (faults check, 85 s) and in run E on the current drawing (206 s).
+
+The comparator fault reruns the comparator's 50 mismatch samples, about 26 CPU-minutes. Three OTA and switch slips were tried on copies of the tree for a fault that the loopgain bench, four runs of about 15 s, would catch instead: the PMOS cascodes drawn 5 um long instead of 0.5 um (pm_dm_deg 72.5 at tt, 66.9 at ff_3v6_m40 and 79.8 at ss_2v7_125), the feedback switches drawn 0.8 and 1.6 um wide instead of 8 and 16 um (80.2 deg at tt, 80.6 at ff_3v6_m40), and the NMOS cascodes drawn 10 um long instead of 1 um (pm_cm_deg 73.8 at tt, 73.1 at ff_3v6_m40). None left its window, because the load-compensated single-stage OTA keeps 88 deg of phase margin or more, so the circuit fault stays on the comparator bench.
 
 The threshold-tap fault waits for the model, and the XOR-4 spacing fault for chep_post (signoff/pending). The range guard is covered by start case 5 at every corner, which is too long a run to repeat for a fault.
 
@@ -161,6 +165,18 @@ About 80% of each transient is spent evaluating the PSP devices, so the CPU time
    * - next stage in the stage bench replaced by its input network (switches, comparators, Cs and Cf, phases from the bench)
      - stage bench, first 600 ns, gear
      - 7.4 Newton iterations a time point against 3.7 with the whole next stage, about three times the CPU time, and slope_hi moved from 1.9446 to 1.9464. Not kept, so the stage bench still loads stage A with a whole stage B.
+   * - core register's flip-flops replaced by their pin loads, each bit read from its level shifter across its capture edge (kept)
+     - loop bench, first 2 us, gear at reltol 1e-3, trtol 10 and chgtol 1e-15, both runs side by side
+     - 30,574 against 31,981 Newton iterations, 292 s against 332 s of analysis time. Over the first 3 us with the register still in place, the 39 bits read both ways agreed.
+   * - step limit of 5, 10 or 20 ns instead of 2 ns, abstol 1e-10, and abstol 1e-10 with 5 ns
+     - the same 2 us without the register, every Newton iterate's device voltages recorded
+     - 29,874, 29,769, 30,074, 29,985 and 29,550 iterations against 30,574, with 3, 13, 16, 2 and 4 time points with an iterate outside -1 to 5 V against 3. Not kept: at most 3% fewer iterations, and the longer steps left more such time points.
+   * - trapezoidal integration with chgtol 1e-15 at trtol 5 and at its default of 7, and with chgtol 5e-16 at trtol 10; gear with chgtol 1e-15 at trtol 15; gear at trtol 5 with the default chgtol
+     - the same 2 us without the register, recorded the same way
+     - 26,233, 22,100, 20,825, 24,869 and 23,808 iterations against 30,574, with 8, 27, 38, 13 and 36 time points with an iterate outside -1 to 5 V against 3. Not kept, because those are the time points at which the runs stopped before the change of chgtol (design notes).
+   * - where the iterations go
+     - the same 2 us without the register, kept setting
+     - 8,938 time points tried, of which 2,291 (26%) were rejected by the truncation error check and tried again with a shorter step; 92% of the tries converged in three or four Newton iterations. Loading the devices into the matrix took 233 s of the 292 s, its factorisation 34 s.
 
 Crossings
 ---------

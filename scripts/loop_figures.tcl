@@ -7,17 +7,25 @@ namespace eval loop {
     variable period 125e-9
     variable settle 15e-9
     variable lead 1e-9
+    # Where a bench reads the core bits from the level shifters' outputs, a bit must hold its level
+    # from 1 ns before to 0.5 ns after its capture edge: wider than the setup (at most 0.84 ns) and
+    # hold (at most 0.31 ns) times of sg13g2_dfrbp_1 in the slow library, the largest of the kit's three
+    variable setup 1e-9
+    variable hold 0.5e-9
 }
 
 # Find the clock edges and the decisions of both stages
 proc loop::analyse {table} {
     variable period
     variable settle
-    waves::require $table {ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref qa qb run runa thp thm dacp dacm vdda vddd}
+    waves::require $table {ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref rawa rawb clk run runa thp thm dacp dacm vdda vddd}
     set end [lindex [dict get $table time] end]
     set supply [waves::supply $table vdda]
     set half [expr {$supply / 2}]
     set core [expr {[waves::supply $table vddd] / 2}]
+
+    # The core register captures stage a's bit on the rising and stage b's on the falling edge of clk
+    set captures [dict create a [waves::crossings $table clk $core rise] b [waves::crossings $table clk $core fall]]
 
     # Find the release of the external reset, or the start of a run that never asserts it
     set releases [waves::crossings $table rst $half fall]
@@ -51,7 +59,36 @@ proc loop::analyse {table} {
         }
     }
     set decisions [lsort -real -index 0 $decisions]
-    return [dict create table $table end $end half $half core $core origin $origin sequence $sequence decisions $decisions]
+    return [dict create table $table end $end half $half core $core origin $origin sequence $sequence \
+        decisions $decisions captures $captures]
+}
+
+# Return the core bit of a decision taken at a falling phase edge: 1 or 0, -1 where the bit did not
+# hold its level across its capture edge or had none, and "" where the run ends first
+# The bit is the level shifter's output across the first capture edge of its stage within a period
+# of the decision.
+proc loop::core_bit {run stage time} {
+    variable period
+    variable setup
+    variable hold
+    set table [dict get $run table]
+    set core [dict get $run core]
+    set end [dict get $run end]
+    foreach edge [dict get $run captures $stage] {
+        if {$edge <= $time} {
+            continue
+        }
+        if {$edge >= $time + $period} {
+            break
+        }
+        if {$edge + $hold > $end} {
+            return ""
+        }
+        set before [expr {[waves::at $table raw$stage [expr {$edge - $setup}]] > $core}]
+        set after [expr {[waves::at $table raw$stage [expr {$edge + $hold}]] > $core}]
+        return [expr {$before == $after ? $before : -1}]
+    }
+    return [expr {$time + $period > $end ? "" : -1}]
 }
 
 # Keep the times that come after an instant
@@ -190,12 +227,11 @@ proc loop::bit_errors {run} {
     # with the source and discards those bits
     foreach item [dict get $run decisions] {
         lassign $item time stage value
-        set read [expr {$time + $period - 5e-9}]
-        if {$time < $period || $time <= $origin || $read > $end} {
+        if {$time < $period || $time <= $origin} {
             continue
         }
-        set bit [expr {[waves::at $table q$stage $read] > $core}]
-        if {$bit != ($value != 0)} {
+        set bit [core_bit $run $stage $time]
+        if {$bit ne "" && $bit != ($value != 0)} {
             incr errors
         }
     }
@@ -217,19 +253,20 @@ proc loop::bit_errors {run} {
 # Return the fraction of ones among the core bits of a number of periods after release
 proc loop::raw_ones {run periods} {
     variable period
-    set table [dict get $run table]
     set origin [dict get $run origin]
-    set core [dict get $run core]
     set ones 0
     set bits 0
     foreach item [dict get $run decisions] {
         lassign $item time stage value
-        set read [expr {$time + $period - 5e-9}]
-        if {$time <= $origin || $time > $origin + $periods * $period || $read > [dict get $run end]} {
+        if {$time <= $origin || $time > $origin + $periods * $period} {
+            continue
+        }
+        set bit [core_bit $run $stage $time]
+        if {$bit eq ""} {
             continue
         }
         incr bits
-        incr ones [expr {[waves::at $table q$stage $read] > $core}]
+        incr ones [expr {$bit == 1}]
     }
     if {$bits == 0} {
         error "loop: no raw bit was captured"

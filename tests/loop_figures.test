@@ -59,11 +59,11 @@ test peak-1 {peak state is in units of Vref/2} -body {
     list [format %.3f [dict get $wide peak_state]] [format %.3f [dict get $narrow peak_state]]
 } -result {0.900 1.800}
 
-test bits-1 {captured core bits agree with the decisions} -body {
+test bits-1 {core bits read from the level shifters across the capture edges agree with the decisions} -body {
     dict get [loop::startup [loop::analyse [synthetic::loop {*}$sequence]]] bit_errors
 } -result 0
 
-test bits-2 {one flipped core bit of each stage is counted} -body {
+test bits-2 {a wrong level-shifted bit at a capture edge of either stage is counted} -body {
     set a [loop::startup [loop::analyse [synthetic::loop {*}$sequence -flip {a5}]]]
     set b [loop::startup [loop::analyse [synthetic::loop {*}$sequence -flip {b3 b6}]]]
     list [dict get $a bit_errors] [dict get $b bit_errors]
@@ -78,6 +78,16 @@ test bits-4 {a power-up latch state before the release is no bit error, the same
     dict set table blo [lmap time $times value $held {expr {$time > 610e-9 && $time < 700e-9 ? 3.3 : $value}}]
     list $before [dict get [loop::startup [loop::analyse $table]] bit_errors]
 } -result {0 1}
+
+test bits-7 {a level-shifted bit that settles only at its capture edge is an error} -body {
+    set run [loop::analyse [synthetic::loop {*}$sequence -late {a4}]]
+    list [dict get [loop::startup $run] bit_errors] [loop::core_bit $run a [expr {3 * 125e-9 + 59e-9}]]
+} -result {1 -1}
+
+test bits-8 {a table without the register clock fails} -body {
+    set table [synthetic::loop {*}$sequence]
+    loop::analyse [dict remove $table clk]
+} -returnCodes error -match glob -result {*clk*}
 
 test bits-3 {a run flag high during reset is an error} -body {
     set figures [loop::startup [loop::analyse [synthetic::loop {*}$sequence -runfrom 0 -release 400e-9]]]
@@ -124,10 +134,18 @@ test taps-1 {tap deviations are taken from the level at release, in mV} -body {
     list [format %.2f [dict get $worst latch]] [format %.2f [dict get $worst dac]]
 } -result {4.00 1.50}
 
-test ones-1 {raw ones count the captured bits} -body {
+test ones-1 {raw ones count the bits at the capture edges} -body {
     lassign [loop::raw_ones [loop::analyse [synthetic::loop {*}$sequence]] 10] ones bits
     list [format %.4f $ones] $bits
 } -result [list [format %.4f [expr {11.0 / 20}]] 20]
+
+test single-3 {loop mode reads a bench without the register} -body {
+    synthetic::write [synthetic::loop {*}$sequence] [file join [temporaryDirectory] loop.txt]
+    set text [exec tclsh [file join $here .. scripts loop_figures.tcl] loop [file join [temporaryDirectory] loop.txt]]
+    regexp -line {^raw_bits = (\S+)$} $text -> bits
+    regexp -line {^bit_errors = (\S+)$} $text -> errors
+    list $bits $errors
+} -result {20 0}
 
 test single-1 {start-up mode prints the figures of its one start} -body {
     synthetic::write [synthetic::loop {*}$sequence] [file join [temporaryDirectory] start.txt]
@@ -191,4 +209,5 @@ test input-3 {a truncated line fails} -body {
 } -returnCodes error -match glob -result {*fields*}
 
 removeFile start.txt
+removeFile loop.txt
 cleanupTests

@@ -10,12 +10,12 @@ proc synthetic::loop {args} {
     variable period
     variable step
     array set option {-adecisions {} -bdecisions {} -release 100e-9 -start 247e-9 -periods 10 -states {} -vref 1.0
-        -flip {} -runfrom 1e9 -guard {}}
+        -flip {} -runfrom 1e9 -guard {} -late {}}
     array set option $args
     set supply 3.3
     set core 1.2
     set count [expr {int($option(-periods) * $period / $step)}]
-    set names {time ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref qa qb run runa thp thm dacp dacm vdda vddd}
+    set names {time ph1 ph2 rst rsts ahi alo bhi blo xa xb cma cmb vref rawa rawb clk run runa thp thm dacp dacm vdda vddd}
     set table [dict create]
     foreach name $names {
         dict set table $name {}
@@ -33,15 +33,22 @@ proc synthetic::loop {args} {
         set adecision [held $option(-adecisions) [expr {($time - 59e-9) / $period}]]
         set bdecision [held $option(-bdecisions) [expr {($time - 122e-9) / $period}]]
         set state [held $option(-states) [expr {($time - 122e-9) / $period}]]
-        set bits [list [expr {$adecision != 0}] [expr {$bdecision != 0}]]
-        set qa [held_bit $option(-adecisions) [expr {($time - 2e-9 - $period) / $period}] [expr {"a$cycle" in $option(-flip)}]]
-        set qb [held_bit $option(-bdecisions) [expr {($time - 59e-9 - $period) / $period}] [expr {"b$cycle" in $option(-flip)}]]
+        # The level-shifted bits, each held from its latch edge to the next, and the register clock.
+        # A capture cycle in -flip holds the wrong bit, and one in -late holds it for stage a only
+        # until the capture edge.
+        set acapture [expr {int(floor(($time - 59e-9) / $period)) + 1}]
+        set bcapture [expr {int(floor(($time - 122e-9) / $period)) + 1}]
+        set late [expr {"a$acapture" in $option(-late) && $phase < 2e-9}]
+        set rawa [held_bit $option(-adecisions) [expr {($time - 59e-9) / $period}] \
+            [expr {"a$acapture" in $option(-flip) || $late}]]
+        set rawb [held_bit $option(-bdecisions) [expr {($time - 122e-9) / $period}] [expr {"b$bcapture" in $option(-flip)}]]
         set running [expr {$time >= $option(-runfrom) ? 1 : 0}]
         set row [list $time $ph1 $ph2 $rst $rsts \
             [expr {$adecision > 0 ? $supply : 0.0}] [expr {$adecision < 0 ? $supply : 0.0}] \
             [expr {$bdecision > 0 ? $supply : 0.0}] [expr {$bdecision < 0 ? $supply : 0.0}] \
             $state [expr {-$state}] 0.002 -0.001 $option(-vref) \
-            [expr {$qa * $core}] [expr {$qb * $core}] [expr {$running * $core}] [expr {$running * $supply}] \
+            [expr {$rawa * $core}] [expr {$rawb * $core}] [expr {$ph1 > 0 ? $core : 0.0}] \
+            [expr {$running * $core}] [expr {$running * $supply}] \
             1.325 1.075 1.7 0.7 $supply $core]
         foreach name $names value $row {
             dict lappend table $name $value
@@ -72,7 +79,7 @@ proc synthetic::held {values position} {
     return [lindex $values $index]
 }
 
-# Return a captured core bit, optionally flipped
+# Return a level-shifted bit, optionally flipped
 proc synthetic::held_bit {values position flip} {
     set bit [expr {[held $values $position] != 0}]
     return [expr {$flip ? !$bit : $bit}]
