@@ -117,7 +117,7 @@ The Verification and Layout sections of the plan were rewritten after the whole 
      - CI does not close. The measured rates give 410 to 480 CPU-minutes, and two cores take far more than CI's 120 minutes.
      - high
      - The startup bench makes one start a run, so that its twenty runs go side by side. The stage bench integrates trapezoidally, the comparator bench with gear, and the start and loop runs with gear at reltol 1e-3, trtol 10 and chgtol 1e-15, KLU and a 2 ns step limit, which resolves the logic edges whose runaway Newton iterations stopped earlier runs at random with a time step too small (design notes). The benches simulate an extraction of the drawn stage whose parallel fingers are merged into one device each. .ci/run starts every run of the whole design at once and raises the loop's priority, so that the longest run never waits for a core.
-     - CPU time per bench of sign-off run H and of the loop run by itself (run J) in the verification notes. The twenty start runs took 309 CPU-minutes in run H and the loop 69 in run J, about 513 CPU-minutes in all. The loop alone puts a sign-off at about 74 minutes on eight cores, over the 60-minute limit. D2 stays open.
+     - CPU time per bench of sign-off run K in the verification notes, with run H and the loop run by itself (run J) beside it. The start and loop benches no longer simulate the core register's 70 transistors. Run K took 502 CPU-minutes of ngspice, 286.6 of them in the twenty start runs and 73.6 in the loop, and .ci/run took 79.6 minutes on eight cores, over the 60-minute limit, because the loop is one run; on a quiet machine it took 62.1 CPU-minutes (run L). D2 stays open.
    * - D3
      - The summing-node budget ignored coupling, which changes the capacitor ratio directly (about 0.004 of slope per fF to its own output).
      - high
@@ -150,7 +150,7 @@ Circuit review of the landed loop
      - The loop bench's tap deviations (44.6 and 44.1 mV) mix the common-mode shift of the ladder with the differential errors that move the map, so the 0.5 mV threshold aim of R5 is neither met nor shown missed.
      - medium
      - The loop and startup benches print, just before every falling phase edge of the closed loop, the ratio of thp - thm to dacp - dacm with its spread, and the shift from release and the spread of each difference. A cascode on the ladder's mirror keeps the DAC kicks off its gate.
-     - The slow node is the gate of the ladder's PMOS mirror, which each DAC kick reaches through the output device's gate-drain capacitance. The output device now has a matched cascode with its own low-voltage bias (design notes). Sign-off run H, startup bench, all 20 start runs: tap_ratio 0.2500 with a spread of 2.7 to 5.9 ppm, thp - thm spread 0.19 to 0.49 mV (under the 0.5 mV aim of R5), dacp - dacm spread 0.76 to 1.95 mV, over 1 mV (0.1% of Vref) in the 15 runs at tt, ss_2v7_125 and ss_2v7_m40 (run F: 0.20 to 0.45 and 0.79 to 1.77 mV). Short start runs on the schematic stage with the cascoded ladder gave 0.57 mV at tt and 0.67 to 0.89 mV at the slow corners, so the drawn stage adds the rest. Its DAC switching comes later and its Cs plates carry more wiring than the schematic's estimate, and the plates were also the largest wiring term of the extracted slope at ss_2v7_125 (design notes). The DAC spread stays open.
+     - The slow node is the gate of the ladder's PMOS mirror, which each DAC kick reaches through the output device's gate-drain capacitance. The output device now has a matched cascode with its own low-voltage bias (design notes). Sign-off run K, startup bench, all 20 start runs: tap_ratio 0.2500 with a spread of 2.5 to 6.3 ppm, thp - thm spread 0.20 to 0.48 mV (under the 0.5 mV aim of R5), dacp - dacm spread 0.80 to 1.91 mV, over 1 mV (0.1% of Vref) in the 15 runs at tt, ss_2v7_125 and ss_2v7_m40 (run H: 0.19 to 0.49 and 0.76 to 1.95 mV). Short start runs on the schematic stage with the cascoded ladder gave 0.57 mV at tt and 0.67 to 0.89 mV at the slow corners, so the drawn stage adds the rest. Its DAC switching comes later and its Cs plates carry more wiring than the schematic's estimate, and the plates were also the largest wiring term of the extracted slope at ss_2v7_125 (design notes). Capacitors from dacp to dacm made it larger on the drawn stage too (design notes), so the taps would need a buffer. The DAC spread stays open.
    * - C2
      - The loop bench released rst at 350 ns, earlier than the README asks, and its common-mode error after release came from that.
      - low

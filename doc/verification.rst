@@ -32,7 +32,7 @@ Benches
 
 The tap differentials are read 1 ns before every falling edge of ph1 and ph2 after the loop has closed, which is the latch instant of one stage and the end of the other stage's amplify phase. tap_ratio is the mean of (thp - thm) / (dacp - dacm), ideally 0.25, and tap_ratio_spread_ppm its standard deviation. th_diff_shift_mv and dac_diff_shift_mv are the mean of each difference less its level at the release of rst, and th_diff_spread_mv and dac_diff_spread_mv its standard deviation from decision to decision. Common-mode movements of the taps are left out, because only the differences move the map.
 
-Start case 2 at ss_2v7_125 is the one start run in which the range guard fires without being driven to it: in sign-off run H, in the clean-clone run of an earlier commit, and in a single run of this tree (`signoff sim`, guard_events 1). In the single run rst fell at 495.5 ns, 1.5 ns before a falling edge of ph2, the stage reset rst_s fell at 498.6 ns and rose again at 505.1 ns: the guard fired 6.5 ns after the stage reset was released, before the start sequence had taken a decision, and the sequencer parked both stages and started again at 623.6 ns. ph1 rose at 503 ns, where stage B's comparator outputs still stood at 2.70 V, the level that rst precharges them to, and fell only between 504 and 505 ns; the guard, which takes the decisions on the rising phase edges, most likely read that precharged level as two outer decisions. The guard's read of the first edge after a reset is a design note to be resolved; the run meets every row. All three decisions of both stages followed 4.01 periods after the release of rst (guard_recovery_periods 3.94), within the startup row's 20 periods, and every other row of the run was met.
+Start case 2 at ss_2v7_125 is the one start run in which the range guard fires without being driven to it: in sign-off runs H and K, in the clean-clone run of an earlier commit, and in a single run of this tree (`signoff sim`, guard_events 1). In the single run rst fell at 495.5 ns, 1.5 ns before a falling edge of ph2, the stage reset rst_s fell at 498.6 ns and rose again at 505.1 ns: the guard fired 6.5 ns after the stage reset was released, before the start sequence had taken a decision, and the sequencer parked both stages and started again at 623.6 ns. ph1 rose at 503 ns, where stage B's comparator outputs still stood at 2.70 V, the level that rst precharges them to, and fell only between 504 and 505 ns; the guard, which takes the decisions on the rising phase edges, most likely read that precharged level as two outer decisions. The guard's read of the first edge after a reset is a design note to be resolved; the run meets every row. All three decisions of both stages followed 4.01 periods after the release of rst (guard_recovery_periods 3.94), within the startup row's 20 periods, and every other row of the run was met.
 
 The benches stage_logic, sequencer, logic_cells, level_shifter and ladder check single blocks while they are designed. They have no locked row, so `signoff run` does not run them. `make crossings` runs them with the comparator, loopgain and stage benches at the crossings of the ranges (see below).
 
@@ -64,7 +64,7 @@ The threshold-tap fault waits for the model, and the XOR-4 spacing fault for che
 CPU time
 --------
 
-Sign-off run H is `bash .ci/run` with an empty HOME on a clean clone of the commit "Capture the loop bench's core bits with ideal flip-flops, and record why the transients stopped", on the eight cores of the development machine. signoff starts the runs of a configuration in the order of the specification's rows, which would put the 200-period loop last, so .ci/run starts every run of signoff/chep.toml at once (`-j 100`) and raises the loop's priority so that it keeps a core of its own, while signoff/stage.toml runs beside it two runs at a time. The CPU time of every ngspice run was read from its process every 10 s, so a run's figure can be short by up to 10 s. Run H was stopped after 95 minutes, before its faults check and its report, because its loop ran with ideal XSPICE flip-flops, with which ngspice lowers trtol to 1 (design notes). Its 20 start runs and every other run had ended by then; the start-up and fixture decks of run H are those of the final commit, whose loop bench has the kit's flip-flops again. That loop was run by itself on a clean clone of the final commit (`signoff sim signoff/chep.toml loop --corner tt`, run J), with the machine otherwise idle. DRC, LVS, extraction and the drawing are not in the table.
+Sign-off run K is `bash .ci/run` with an empty HOME on a clean clone of the commit "Read the core bits across their capture edges instead of simulating the core register", with the locked files beside it, on the eight cores of the development machine. signoff starts the runs of a configuration in the order of the specification's rows, which would put the 200-period loop last, so .ci/run starts every run of signoff/chep.toml at once (`-j 100`) and raises the loop's priority so that it keeps a core of its own, while signoff/stage.toml runs beside it two runs at a time. The CPU time of every ngspice run was read from its process every 10 s, so a run's figure can be short by up to 10 s. .ci/run passed: SIGNOFF OPEN for signoff/chep.toml (every failing row is on the pending list) and SIGNOFF PASS for signoff/stage.toml, in 79.6 minutes from the start of .ci/run to its end, of which the sign-off took 79 minutes by the script's own count. DRC, LVS, extraction and the drawing are not in the table. The earlier figures beside them come from sign-off run H, the same script on a clean clone of the commit "Capture the loop bench's core bits with ideal flip-flops, and record why the transients stopped", stopped after 95 minutes because its loop ran with XSPICE flip-flops (design notes), and from run J, the loop of the commit "Keep the kit's flip-flops in the loop bench: XSPICE devices force trtol to 1" by itself on a clean clone with the machine otherwise idle (`signoff sim signoff/chep.toml loop --corner tt`). Run L is that command on the commit of run K in the working tree, while at most four single-threaded diagnostic runs shared the machine; its loop took another path through the chaotic orbit (0.965 mA, raw_ones 0.4825 of 400 bits, every row met).
 
 .. list-table::
    :header-rows: 1
@@ -75,30 +75,30 @@ Sign-off run H is `bash .ci/run` with an empty HOME on a clean clone of the comm
      - CPU time in a sign-off
    * - stage (signoff/chep.toml)
      - 4 corners and 20 mismatch samples at tt, extracted stage
-     - 155 to 194 s (run H)
-     - 71 minutes (run H; 81 in run F)
+     - 165 to 204 s (run K; 155 to 194 s in run H)
+     - 74.9 minutes (run K; 71 in run H)
    * - comparator
      - 50 mismatch samples at tt, and 50 more for the planted fault
-     - 27 to 31 s, gear integration (run H)
-     - 24 minutes for the samples (run H), 26 minutes for the fault (run F, the same deck)
+     - 34 to 38 s for the samples and 25 to 30 s for the fault, gear integration (run K)
+     - 30.0 minutes for the samples, 22.8 for the fault (run K)
    * - loopgain
      - 4 corners
-     - 13 to 20 s (run H)
-     - 1.2 minutes
+     - 14 to 26 s (run K)
+     - 1.4 minutes
    * - startup
      - 5 start cases at 4 corners, extracted stage
-     - 767 to 1,257 s (12.8 to 21.0 minutes, run H), the longest for case 5 at ff_3v6_m40; 648 to 1,068 s in run F
-     - 309 minutes (run H; 266 in run F)
+     - 718 to 1,147 s (12.0 to 19.1 minutes, run K), the longest for case 5 at ff_3v6_m40; 767 to 1,257 s in run H with the core register's flip-flops
+     - 286.6 minutes (run K; 309 in run H)
    * - loop
      - tt, extracted stage
-     - 69.0 minutes by itself (run J: 25.7 us, 450,585 Newton iterations, 130,757 time points); 67.4 minutes in run F
-     - 69.0 minutes
+     - 73.6 minutes beside the other runs (run K: 25.7 us, 428,530 Newton iterations, 126,672 time points); 62.1 minutes with at most four short runs beside it (run L: 428,287 iterations); 69.0 minutes by itself with the core register's flip-flops (run J: 450,585 iterations, 130,757 time points)
+     - 73.6 minutes
    * - stage (signoff/stage.toml)
      - DRC, LVS, extraction, 4 corners on the extracted stage, and the planted fault
-     - 160 to 197 s a corner (run H); DRC 81 s alone (`make layout`) and 405 s beside the other runs in run H
-     - 12 minutes of ngspice, and the DRC
+     - 167 to 215 s a corner (run K); DRC 549 s beside the other runs, LVS 64 s, extraction 58 s, and 146 s for the planted fault's drawing and LVS
+     - 12.7 minutes of ngspice, and the DRC
 
-The CPU time summed over both configurations and both faults is about 513 minutes: the runs of run H, the loop of run J and the comparator fault as measured in run F, without DRC, LVS and extraction. Run H's start runs ended 65 minutes after .ci/run began. The loop is one run that nothing can split; it took 69 CPU-minutes by itself in run J with 450,585 Newton iterations, against 346,629 iterations and 67 CPU-minutes beside the other runs in run F, because the finer steps through the logic edges cost about 30% more iterations (design notes). In .ci/run it shares the machine with the start runs for most of its time, which slows each iteration. A sign-off of the final commit therefore takes at least the loop and the faults check after it, about 74 minutes on eight cores: over the project's limit of 60 minutes and its aim of 30. A machine with two cores would need at least 256 minutes, beyond CI's 120. Each run's time goes into the PSP devices: every start or loop run evaluates about 850 of them (256 in each stage, 242 in the sequencer, of which 176 are in its eight flip-flops, and 70 in the core flip-flops and inverter) at every Newton iteration, each with seven internal nodes, whether its nodes move or not. What would bring the loop down, not tried yet: fewer devices in the sequencer, whose flip-flops only act during a start. A core register without transistors would save the 70 devices of the bench's own flip-flops, but ngspice's XSPICE flip-flops lower trtol to 1 (design notes).
+The ngspice runs of both configurations and both faults took 502 CPU-minutes in run K, without DRC, LVS and extraction. The start runs had all ended about 66 minutes after .ci/run began, and the loop ran on alone to about 76 minutes; the comparator fault then took 190 s. The loop is one run that nothing can split, so it sets the wall time: 79.6 minutes on eight cores, over the project's limit of 60 minutes and its aim of 30. Without the core register the loop took 5% fewer Newton iterations than run J's with it (428,530 against 450,585, over another path through the chaotic orbit), but beside the start runs each iteration costs more than on a quiet machine: the same loop took 62.1 CPU-minutes in run L and 73.6 in run K. With the build before it and the faults check after it, even run L's 62 minutes would put .ci/run above the 60-minute limit. A machine with two cores would need about 251 minutes for the ngspice runs alone, beyond CI's 120. Each run's time goes into the PSP devices: every start or loop run evaluates about 780 of them (256 in each stage and 242 in the sequencer, of which 176 are in its eight flip-flops) at every Newton iteration, each with seven internal nodes, whether its nodes move or not. What would bring the loop down: fewer devices in the sequencer, whose flip-flops only act during a start (not tried yet), and a looser integration setting. The settings that cost less (time-step table below) left more time points at which Newton started outside the rails, where the earlier runs had stopped, most of them at the level shifters' outputs; with the core wiring that the level shifters were sized for on those outputs, gear at trtol 15 took 19% fewer iterations than the kept setting and left 9 such time points in 8 us, all in the sequencer. Even 19% fewer would leave the loop near 60 minutes beside the other runs.
 
 Time spent per run
 ~~~~~~~~~~~~~~~~~~
@@ -167,15 +167,21 @@ About 80% of each transient is spent evaluating the PSP devices, so the CPU time
      - 7.4 Newton iterations a time point against 3.7 with the whole next stage, about three times the CPU time, and slope_hi moved from 1.9446 to 1.9464. Not kept, so the stage bench still loads stage A with a whole stage B.
    * - core register's flip-flops replaced by their pin loads, each bit read from its level shifter across its capture edge (kept)
      - loop bench, first 2 us, gear at reltol 1e-3, trtol 10 and chgtol 1e-15, both runs side by side
-     - 30,574 against 31,981 Newton iterations, 292 s against 332 s of analysis time. Over the first 3 us with the register still in place, the 39 bits read both ways agreed.
+     - 30,574 against 31,981 Newton iterations, 292 s against 332 s of analysis time. Over the first 3 us with the register still in place, the 39 bits read both ways agreed. The runs below without the register also leave out its pin loads.
    * - step limit of 5, 10 or 20 ns instead of 2 ns, abstol 1e-10, and abstol 1e-10 with 5 ns
      - the same 2 us without the register, every Newton iterate's device voltages recorded
      - 29,874, 29,769, 30,074, 29,985 and 29,550 iterations against 30,574, with 3, 13, 16, 2 and 4 time points with an iterate outside -1 to 5 V against 3. Not kept: at most 3% fewer iterations, and the longer steps left more such time points.
    * - trapezoidal integration with chgtol 1e-15 at trtol 5 and at its default of 7, and with chgtol 5e-16 at trtol 10; gear with chgtol 1e-15 at trtol 15; gear at trtol 5 with the default chgtol
      - the same 2 us without the register, recorded the same way
      - 26,233, 22,100, 20,825, 24,869 and 23,808 iterations against 30,574, with 8, 27, 38, 13 and 36 time points with an iterate outside -1 to 5 V against 3. Not kept, because those are the time points at which the runs stopped before the change of chgtol (design notes).
+   * - trapezoidal integration at trtol 5 and gear at trtol 15, both with chgtol 1e-15, against the kept setting
+     - loop bench without the register and its pin loads, first 8 us, recorded as above
+     - 112,242 and 106,257 Newton iterations against 131,590 (15% and 19% fewer), with 22 and 32 time points with an iterate outside -1 to 5 V against 10, the worst at 4.81 and 5.78 V against 3.64 V. With the kept setting all 10 lay in the output device of the raw_a and raw_b level shifters (xm4), and so did 16 and 23 of the others. Not kept; the level shifters' output nodes are where a looser setting would have to be made safe first.
+   * - 10 fF of core wiring on raw_a, raw_b and clk_core, as the level shifter was sized for, with the kept setting and with gear at trtol 15
+     - loop bench without the register and its pin loads, first 8 us, recorded as above
+     - 130,296 and 106,063 iterations, with 1 and 9 time points with an iterate outside -1 to 5 V (against 10 and 32 without them), none of them in the level shifters any more; the rest lay in the sequencer's flip-flops, the worst at 4.85 V. Not in the benches yet: the wiring load and a looser trtol would go in together, with a whole sign-off to show that the start runs still run through.
    * - where the iterations go
-     - the same 2 us without the register, kept setting
+     - loop bench without the register and its pin loads, first 2 us, kept setting
      - 8,938 time points tried, of which 2,291 (26%) were rejected by the truncation error check and tried again with a shorter step; 92% of the tries converged in three or four Newton iterations. Loading the devices into the matrix took 233 s of the 292 s, its factorisation 34 s.
 
 Crossings

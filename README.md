@@ -43,25 +43,25 @@ The rows of signoff/chep.toml are simulated with the drawn stage, extracted from
 
 | row | limit | result | corners | source | run |
 |---|---|---|---|---|---|
-| stage_slope | 1.90 to 1.97 | 1.917 to 1.955, lowest on the upper branch at ss_2v7_125 | all four | extracted stage | sign-off run F, stage bench |
-| stage_slope_mismatch | 1.90 to 1.97 in every sample | 1.941 to 1.955 over 20 samples | tt | extracted stage | sign-off run F, stage bench |
-| stage_slope_extracted | 1.90 to 1.97 | 1.917 to 1.955 | all four | extracted stage | sign-off run H, stage bench of signoff/stage.toml |
-| comparator_offset_high | sigma at most 8 mV | 5.67 mV over 50 samples, mean -0.40 mV, untrimmed | tt | schematic | sign-off run F, comparator bench |
-| comparator_offset_low | sigma at most 8 mV | 5.70 mV over 50 samples, mean 0.06 mV, untrimmed | tt | schematic | sign-off run F, comparator bench |
-| comparator offset, stretch | sigma at most 4 mV | not met (5.67 and 5.70 mV) | tt | schematic | sign-off run F, comparator bench |
-| phase_margin | at least 60 deg | 88.2 to 99.4 deg | all four | schematic | sign-off run F, loopgain bench |
-| cm_phase_margin | at least 45 deg | 95.9 to 98.3 deg | all four | schematic | sign-off run F, loopgain bench |
-| startup | at most 20 periods | 3.01 to 4.01 in all 20 runs | all four, five start cases | extracted stage | sign-off run H, startup bench |
-| free_run_decisions | at least 3 | 3 in all 20 runs | all four, five start cases | extracted stage | sign-off run H, startup bench |
-| free_run_peak_state | at most 1.1 | 0.913 to 1.031, highest at ss_2v7_m40 in start case 3; 0.913 to 1.011 at ss_2v7_125, where run E missed with 1.103 to 1.108 before the mux fix (design notes) | all four, five start cases | extracted stage | sign-off run H, startup bench |
-| core_bit_errors | 0 | 0 in every run | all four, five start cases | extracted stage | sign-off run H, startup bench |
-| supply_current | at most 1.0 mA | 0.966 mA (0.967 mA in run F, with the coarser integration) | tt | extracted stage | run J, loop bench |
-| loop_raw_ones | 0.35 to 0.65 | 0.4800 of 400 bits (0.5575 in run F, whose loop took another path through the chaotic orbit) | tt | extracted stage | run J, loop bench |
+| stage_slope | 1.90 to 1.97 | 1.917 to 1.955, lowest on the upper branch at ss_2v7_125 | all four | extracted stage | sign-off run K, stage bench |
+| stage_slope_mismatch | 1.90 to 1.97 in every sample | 1.941 to 1.955 over 20 samples | tt | extracted stage | sign-off run K, stage bench |
+| stage_slope_extracted | 1.90 to 1.97 | 1.917 to 1.955 | all four | extracted stage | sign-off run K, stage bench of signoff/stage.toml |
+| comparator_offset_high | sigma at most 8 mV | 5.67 mV over 50 samples, untrimmed | tt | schematic | sign-off run K, comparator bench |
+| comparator_offset_low | sigma at most 8 mV | 5.70 mV over 50 samples, untrimmed | tt | schematic | sign-off run K, comparator bench |
+| comparator offset, stretch | sigma at most 4 mV | not met (5.67 and 5.70 mV) | tt | schematic | sign-off run K, comparator bench |
+| phase_margin | at least 60 deg | 88.2 to 99.4 deg | all four | schematic | sign-off run K, loopgain bench |
+| cm_phase_margin | at least 45 deg | 95.9 to 98.3 deg | all four | schematic | sign-off run K, loopgain bench |
+| startup | at most 20 periods | 3.01 to 4.01 in all 20 runs | all four, five start cases | extracted stage | sign-off run K, startup bench |
+| free_run_decisions | at least 3 | 3 in all 20 runs | all four, five start cases | extracted stage | sign-off run K, startup bench |
+| free_run_peak_state | at most 1.1 | 0.937 to 1.007, highest at tt in start case 2; 0.937 to 1.006 at ss_2v7_125, where run E missed with 1.103 to 1.108 before the mux fix (design notes) | all four, five start cases | extracted stage | sign-off run K, startup bench |
+| core_bit_errors | 0 | 0 in every run, each bit read across its capture edge | all four, five start cases | extracted stage | sign-off run K, startup bench |
+| supply_current | at most 1.0 mA | 0.966 mA | tt | extracted stage | sign-off run K, loop bench |
+| loop_raw_ones | 0.35 to 0.65 | 0.4575 of 400 bits (0.4800 in run J and 0.5575 in run F, whose loops took other paths through the chaotic orbit) | tt | extracted stage | sign-off run K, loop bench |
 | model_rms_error, xor4_ones, raw_ones_stretch | | not built yet | | model | |
 | logic_failures, logic_unknown_outputs, logic_checked_bits | | not built yet | | | |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not built yet | | | |
 
-Sign-off run H is `bash .ci/run` with an empty HOME on a clean clone of the commit "Capture the loop bench's core bits with ideal flip-flops, and record why the transients stopped", with the locked files beside it, on the eight cores of the development machine. Its start-up and loop benches integrate with gear at trtol 10 and chgtol 1e-15, which resolves the logic edges that had stopped earlier runs at random with a time step too small (design notes). All twenty start runs ran through, and their figures in the table are read from run H's outputs by the bench's own figure script. Run H was stopped after 95 minutes, before its faults check and its report, because its loop bench then captured the core bits with XSPICE flip-flops, with which ngspice lowers trtol to 1 and the loop ran far longer. The final commit keeps the kit's flip-flops in the loop bench, and its loop ran by itself on a clean clone (run J: `signoff sim signoff/chep.toml loop --corner tt`). The start-up decks of the final commit are those of run H. The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF PASS in run H: DRC found nothing in the kit's KLayout deck, LVS matched, the extraction passed, stage_slope_extracted was met at every corner (1.9173 to 1.9549), and the planted Cs fault failed LVS. The stage, comparator and loopgain benches are unchanged since sign-off run F (the commit "Close the start switches early in the sampling phase and integrate the start and loop benches with gear"), so their rows name run F, in which the whole design's sign-off ended SIGNOFF OPEN with every built binding row met and the planted comparator fault failing its row (sigma about 14.7 mV on both comparators). The loop of run J gave 0.966 mA and a ones fraction of 0.48 of 400 bits, and took 69 CPU-minutes by itself, so a sign-off of the final commit takes about 74 minutes, over the project's 60-minute limit (doc/verification.rst). Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
+Sign-off run K is `bash .ci/run` with an empty HOME on a clean clone of the commit "Read the core bits across their capture edges instead of simulating the core register", with the locked files beside it, on the eight cores of the development machine. Its start-up and loop benches integrate with gear at trtol 10 and chgtol 1e-15, which resolves the logic edges that had stopped earlier runs at random with a time step too small (design notes), and they load raw_a, raw_b and clk_core with the core register's pins instead of simulating it; each core bit is read from its level shifter 1 ns before and 0.5 ns after its capture edge. All twenty start runs and the 200-period loop ran through. The whole design's sign-off ended SIGNOFF OPEN with every built binding row met, only rows of parts not built yet open, and the planted comparator fault failing its row (sigma 14.7 mV against 8 mV). The drawn stage's sign-off (signoff/stage.toml) ended SIGNOFF PASS: DRC found nothing in the kit's KLayout deck, LVS matched, the extraction passed, stage_slope_extracted was met at every corner (1.9173 to 1.9549), and the planted Cs fault failed LVS. .ci/run took 79.6 minutes, over the project's 60-minute limit, because the 200-period loop alone takes about 74 CPU-minutes beside the other runs (doc/verification.rst). Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md.
 
 Rows that are not met at every corner, and every part that is not built yet, stand in [signoff/pending](signoff/pending) with their reason.
 
@@ -73,7 +73,7 @@ Two commands do all the set-up and checking on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | netlists every cell from its xschem schematic, draws and extracts the stage, and runs the whole loop on transistors for 200 clock periods from reset at the typical corner, about 70 CPU-minutes, 67 in run F (`make loop CORNER=ff_3v6_m40` for another corner of the lock) |
+| `make loop` | netlists every cell from its xschem schematic, draws and extracts the stage, and runs the whole loop on transistors for 200 clock periods from reset at the typical corner, about 62 CPU-minutes on a quiet machine (run L) and 74 beside the other runs of a sign-off (run K) (`make loop CORNER=ff_3v6_m40` for another corner of the lock) |
 | `make test` | runs the tcltest suites of the measurement scripts |
 
 Other targets:
