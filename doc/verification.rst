@@ -24,7 +24,7 @@ Benches
      - The OTA in the amplify configuration, loaded by the next stage's input network, with the stage's own Cs, Cf and switches from spice/sc_network.spice. Bias from the sampling phase held by bench-only high-value paths, loops broken by voltage and current injection, no transient operating point.
      - pm_dm_deg, pm_cm_deg, unity-gain frequencies, DC loop gains, operating-point and transient output common modes
    * - startup
-     - The whole loop from the one start that the parameter case names: 1 shorted capacitors (rst released mid-ph1), 2 positive differential rail (1.5 ns before a falling edge of ph2), 3 negative rail (1.5 ns after it), 4 common-mode rail (mid-ph2), 5 a state of 1.5 Vref forced by bench-only switches onto stage B's outputs for one sampling phase of stage A two periods after a normal start, with rst never asserted again. rst is held from power-up for 405 to 498 ns, while the bias settles. Every run stops about 31 periods after the loop closes, and case 5 about 31 periods after the loop closes again behind its guard event. The core register is present as the pin loads of sg13g2_dfrbp_1 and sg13g2_inv_1 on raw_a, raw_b and clk_core, and each core bit is the level shifter's output read 1 ns before and 0.5 ns after its capture edge of clk_core (rising for raw_a, falling for raw_b), a window wider than the register's setup and hold times in the kit's slow library (0.84 and 0.31 ns); a bit that differs at the two instants counts as a bit error. Both instants are read from the waveform written every 1 ns, so a glitch that comes and goes inside the window is not seen; over the first 3 us of the loop at tt every raw bit changed at least 22 ns away from its capture edge (design notes); the other runs were not measured for it. Gear integration at reltol 1e-3, trtol 10 and chgtol 1e-15, KLU and a 2 ns step limit.
+     - The whole loop from the one start that the parameter case names: 1 shorted capacitors (rst released mid-ph1), 2 positive differential rail (1.5 ns before a falling edge of ph2), 3 negative rail (1.5 ns after it), 4 common-mode rail (mid-ph2), 5 a state of 1.5 Vref forced by bench-only switches onto stage B's outputs for one sampling phase of stage A two periods after a normal start, with rst never asserted again. rst is held from power-up for 405 to 498 ns, while the bias settles. Every run stops about 31 periods after the loop closes, and case 5 about 31 periods after the loop closes again behind its guard event. The core register is present as the pin loads of sg13g2_dfrbp_1 and sg13g2_inv_1 on raw_a, raw_b and clk_core, and each core bit is the level shifter's output read 1 ns before and 0.5 ns after its capture edge of clk_core (rising for raw_a, falling for raw_b), a window wider than the register's setup and hold times in the kit's slow library (0.84 and 0.31 ns); a bit that differs at the two instants counts as a bit error. Both instants are read from the waveform written every 1 ns, so a glitch that comes and goes inside the window is not seen; in the 21 start and loop runs of sign-off run K, each of the 1,799 bits that were counted changed at least 51 ns before and 62 ns after its capture edge. The first capture edge after the release of rst in start cases 2 and 3 came within 1 to 7 ns of a change of raw_a, where the comparators leave the level that rst precharges them to; that capture belongs to no decision, run is still low, and it is not counted. Gear integration at reltol 1e-3, trtol 10 and chgtol 1e-15, KLU and a 2 ns step limit.
      - periods, decisions, peak_state, bit_errors, free_run_periods, cm_error_mv, guard_events, guard_recovery_periods (case 5) and the tap differentials below
    * - loop
      - The whole loop for 200 periods after rst is released at 405 ns at the typical corner, core bits read and integration as in the start-up bench.
