@@ -23,7 +23,6 @@ proc synthetic::loop {args} {
     for {set index 0} {$index <= $count} {incr index} {
         set time [expr {$index * $step}]
         set phase [expr {fmod($time, $period)}]
-        set cycle [expr {int($time / $period)}]
         set ph1 [expr {$phase >= 2e-9 && $phase < 59e-9 ? $supply : 0.0}]
         set ph2 [expr {$phase >= 65e-9 && $phase < 122e-9 ? $supply : 0.0}]
         set rst [expr {$time < $option(-release) ? $supply : 0.0}]
