@@ -2,9 +2,10 @@
 
 * ideal pair of stages around the sequencer: each stage samples while its phase is high,
 * decides on +-0.25 V when it falls and amplifies with slope 1.95, clipped at +-1.5 V.
-* override_a and override_b replace a stage's sampled input by value_a and value_b.
+* override_a and override_b replace a stage's sampled input by value_a and value_b, and hold_a and
+* hold_b keep both outputs of a stage's comparators high, the level that rst precharges them to.
 .subckt stage_pair vdda ph1 ph2 rst_s sela_n sela_p sela_z sela_m selb_n selb_p selb_z selb_m
-+ ahi alo bhi blo override_a value_a override_b value_b
++ ahi alo bhi blo override_a value_a override_b value_b hold_a hold_b
 .model track sw vt=0 vh=0.05 ron=100 roff=1e12
 * keep the two switches of a stage from conducting together
 bhigh high 0 v = 0.75 * v(vdda)
@@ -16,8 +17,8 @@ ca1 sa1 0 1p
 ea1 ba1 0 sa1 0 1
 sa2 ba1 sa2 low ph1 track
 ca2 sa2 0 1p
-bahi ahi_sharp 0 v = v(vdda) * (0.5 + 0.5 * tanh(400 * (v(sa2) - 0.25)))
-balo alo_sharp 0 v = v(vdda) * (0.5 + 0.5 * tanh(400 * (-0.25 - v(sa2))))
+bahi ahi_sharp 0 v = v(vdda) * max(v(hold_a), 0.5 + 0.5 * tanh(400 * (v(sa2) - 0.25)))
+balo alo_sharp 0 v = v(vdda) * max(v(hold_a), 0.5 + 0.5 * tanh(400 * (-0.25 - v(sa2))))
 * give the decisions 0.3 ns edges
 rahi ahi_sharp ahi 1k
 cahi ahi 0 0.3p
@@ -31,8 +32,8 @@ cb1 sb1 0 1p
 eb1 bb1 0 sb1 0 1
 sb2 bb1 sb2 low ph2 track
 cb2 sb2 0 1p
-bbhi bhi_sharp 0 v = v(vdda) * (0.5 + 0.5 * tanh(400 * (v(sb2) - 0.25)))
-bblo blo_sharp 0 v = v(vdda) * (0.5 + 0.5 * tanh(400 * (-0.25 - v(sb2))))
+bbhi bhi_sharp 0 v = v(vdda) * max(v(hold_b), 0.5 + 0.5 * tanh(400 * (v(sb2) - 0.25)))
+bblo blo_sharp 0 v = v(vdda) * max(v(hold_b), 0.5 + 0.5 * tanh(400 * (-0.25 - v(sb2))))
 * give the decisions 0.3 ns edges
 rbhi bhi_sharp bhi 1k
 cbhi bhi 0 0.3p
@@ -61,9 +62,15 @@ vvalue_a value_a 0 pwl(0 0.3 740n 0.3 740.5n 0.2 865n 0.2 865.5n 0 990n 0 990.5n
 voverride_b override_b 0 pwl(0 0 1814n 0 1814.5n 1 1878n 1 1878.5n 0)
 vvalue_b value_b 0 -0.7
 
+* precharged outputs: through the release 0.05 ns before a falling edge of ph2 at 3375 ns, stage B's
+* comparators stay high until 2 ns after the next rise of ph1 and stage A's until the next fall of ph1.
+* The guard must not read them as two outer decisions.
+vhold_a hold_a 0 pwl(0 0 3370n 0 3370.5n 1 3438n 1 3438.5n 0)
+vhold_b hold_b 0 pwl(0 0 3370n 0 3370.5n 1 3382.5n 1 3383n 0)
+
 xseq vdda vss ph1 ph2 rst ahi alo bhi blo rst_s sela_n sela_p sela_z sela_m selb_n selb_p selb_z selb_m run sequencer
 xpair vdda ph1 ph2 rst_s sela_n sela_p sela_z sela_m selb_n selb_p selb_z selb_m ahi alo bhi blo
-+ override_a value_a override_b value_b stage_pair
++ override_a value_a override_b value_b hold_a hold_b stage_pair
 
 * power up with rst never asserted, the registers running and both stages beyond the range
 .ic v(xseq.q0)={vdd} v(xseq.x10.s1)=0 v(xseq.x10.m2)=0 v(xseq.x10.m1)={vdd}

@@ -43,10 +43,22 @@ C {lab_pin.sym} 1120 340 0 1 {name=l28 lab=hit}
 C {hv_dffr.sym} 1500 360 0 0 {name=x7}
 C {lab_pin.sym} 1500 280 0 0 {name=l29 lab=vdda}
 C {lab_pin.sym} 1500 440 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 1420 340 0 0 {name=l31 lab=hit}
+C {lab_pin.sym} 1420 340 0 0 {name=l31 lab=armed}
 C {lab_pin.sym} 1420 360 0 0 {name=l32 lab=guard_clk}
 C {lab_pin.sym} 1420 380 0 0 {name=l33 lab=rst}
 C {lab_pin.sym} 1580 340 0 1 {name=l34 lab=guard}
+T {armed once q1 is set, when both stages have latched since the release, so that the guard never judges a comparator output left at its precharge level} -40 430 0 0 0.25 0.25 {}
+C {hv_nand2.sym} 120 520 0 0 {name=x31}
+C {lab_pin.sym} 120 460 0 0 {name=l148 lab=vdda}
+C {lab_pin.sym} 120 580 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} 40 520 0 0 {name=l150 lab=hit}
+C {lab_pin.sym} 40 540 0 0 {name=l151 lab=q1}
+C {lab_pin.sym} 200 520 0 1 {name=l152 lab=armed_b}
+C {hv_inv.sym} 580 520 0 0 {name=x32}
+C {lab_pin.sym} 580 460 0 0 {name=l153 lab=vdda}
+C {lab_pin.sym} 580 580 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 500 520 0 0 {name=l155 lab=armed_b}
+C {lab_pin.sym} 660 520 0 1 {name=l156 lab=armed}
 T {internal reset: rst or the guard, inverter at twice the minimum width for seven flip-flops} -40 590 0 0 0.25 0.25 {}
 C {hv_nor2.sym} 120 700 0 0 {name=x8}
 C {lab_pin.sym} 120 640 0 0 {name=l35 lab=vdda}
