@@ -5,9 +5,9 @@ CONFIG := signoff/chep.toml
 CELLS := tgate ladder bias ota comparator hv_inv hv_nand2 hv_nor2 hv_dffr stage_logic sequencer level_shifter hv_nand3 hv_nor4 hv_oai21
 NETLIST := build/netlist
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
-BENCHES := stage comparator loopgain startup loop
+BENCHES := comparator loopgain startup loop
 
-.PHONY: all netlists test signoff $(BENCHES) crossings layout layout-gds pex stream datasheet clean
+.PHONY: all netlists test signoff $(BENCHES) slopes stage stream crossings layout layout-gds pex plots datasheet clean
 
 all: netlists
 
@@ -20,6 +20,29 @@ $(NETLIST)/%.spice: xschem/%.sch $(SCHEMATICS) scripts/netlist.tcl
 # Run one bench at one corner
 $(BENCHES): netlists layout-gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Run the stage bench at one corner without mismatch samples
+slopes: netlists layout-gds
+	signoff sim $(CONFIG) stage --corner $(CORNER) --samples 0
+
+# Fit one stage at one corner with the model bench's own runs, stopped after the fit. signoff exits
+# 1 for the rows that the stop leaves unmeasured, so the bench's own last line decides.
+STAGE_DIR = build/stage/$(CORNER)
+STAGE_RUN = $(STAGE_DIR)/spec/model/$(CORNER)
+stage: netlists layout-gds
+	rm -rf $(STAGE_DIR)
+	CHEP_MODEL_STOP=fit signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(STAGE_DIR) || true
+	@grep -q '^model: stopped after the fit' $(STAGE_RUN)/command.log || \
+	    { echo "make stage: the fit did not finish, see $(STAGE_RUN)/command.log" >&2; exit 1; }
+	cp $(addprefix $(STAGE_RUN)/,cloud.txt checks.txt trips.txt noise.txt params.txt) $(STAGE_DIR)/
+	@grep -E '^[a-z_]+ = ' $(STAGE_RUN)/command.log
+
+# Stream the model with the fit of one corner and print the statistics of its bits
+N ?= 1000000
+SEED ?= 1
+stream:
+	@test -f $(STAGE_DIR)/params.txt || $(MAKE) stage CORNER=$(CORNER)
+	tclsh scripts/stream.tcl -params $(STAGE_DIR)/params.txt -bits $(N) -seed $(SEED) -out build/stream/$(CORNER)
 
 # Run the tests of the project's own scripts
 test:
@@ -80,10 +103,28 @@ pex: netlists layout-gds
 	signoff sim signoff/stage.toml stage --corner $(CORNER) --samples 0 --out build/layout/pex-$(CORNER)
 	tclsh layout/summing_loads.tcl build/layout/pex-$(CORNER)/netlists/stage.spice
 
-# Parts that are not built yet
-stream datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# Plot the main curves of the last sign-off into doc/
+plots:
+	tclsh scripts/plots.tcl build/signoff/chep doc
+
+# Write doc/datasheet.rst from the tables of the last sign-off, with the Vref of the ladder bench
+# at the corners and at the crossings of the ranges
+RUN ?= the last sign-off
+LADDER_CORNERS := tt,ss_2v7_125,ss_2v7_m40,ff_3v6_m40
+datasheet: netlists plots
+	signoff sim $(CONFIG) ladder --corner $(LADDER_CORNERS) --samples 0 --out build/ladder-corners
+	signoff sim benches/crossings.toml ladder --corner $(CROSSINGS) --out build/ladder-crossings
+	tclsh scripts/datasheet.tcl "$(RUN)" build/signoff/chep build/signoff/stage \
+		"build/ladder-corners build/ladder-crossings" doc/datasheet.rst
 
 clean:
 	rm -rf build
+
+# Check the post-processor around the model in Icarus
+.PHONY: logic flow
+logic:
+	tclsh scripts/logic_bench.tcl
+
+# Route the post-processor with the stock OpenROAD flow and time it at the slow and fast corners
+flow:
+	tclsh scripts/flow.tcl
