@@ -39,6 +39,9 @@ Input mux break-before-make of 0.09 ns at ff_3v6_m40
 DAC hand-over margin of 0.073 ns at ff_3v6_m40
    The NAND3 pull-down was too strong against the interlock. Reducing its nmos from 3.6 um to 1.8 um gives 0.128 ns.
 
+Range guard fired on precharged comparator outputs
+   Start case 2 at ss_2v7_125 restarted once through the range guard in every sign-off run up to run K. rst fell 1.5 ns before a falling edge of ph2, and when ph1 rose 6 ns later stage B's comparators still held the level that rst precharges them to, both outputs high. The guard samples its pair on every rising phase edge and took those outputs as two outer decisions. Its sample now passes through q1 of the start register (a NAND2 and an inverter), so it judges only decisions that both stages have latched since the release: by the time q1 is set, stage B has latched twice and stage A once. The sequencer bench now holds both stages' outputs at the precharge level through a release 0.05 ns before a falling edge of ph2 and counts 0 errors, against 1 (the guard firing and the sequence starting a period late) with the old guard. Start case 2 at ss_2v7_125 then gave guard_events 0 and 3.01 periods, against 1 and 4.01 periods (`signoff sim signoff/chep.toml startup --corner ss_2v7_125 --at case=2`, 316 s of analysis). A guard event now resets q1 at once, so the guard clears at the next phase edge, which is where it cleared before in practice, because the stages decide 0 on their parked inputs.
+
 Stage and loop
 --------------
 

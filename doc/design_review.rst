@@ -19,7 +19,7 @@ First review
      - Start-up left to the chaotic orbit. A 12.5 mV kick at slope 1.945 gives stage A its first -1 after 24.5 periods, and about 2.5% of slopes from 1.90 to 1.97 need more than 20.
      - high
      - A designed start sequence. For three periods after release each stage samples ladder taps (A +0.5 V, B 0, A -0.5 V, B +0.5 V, A 0, B -0.5 V), then the loop closes on the -0.025 V residue.
-     - Startup bench at every corner, with the free-run periods after loop closure as a supporting figure. The tcltest sweep of the sequence on the model waits for the model (pending).
+     - Startup bench at every corner, with the free-run periods after loop closure as a supporting figure. tests/start_sweep.test runs the start sequence on the model, noise off, over slopes 1.90, 1.93, 1.95 and 1.97, each threshold moved by -25, 0 and +25 mV and DAC steps scaled by 0.97, 1.00 and 1.03, at four release instants (432 cases): every case takes 3.0008 to 3.9992 periods, the worst for a release 0.1 ns after a falling edge of ph2, held to 4. The count depends on the release instant only, because every start tap lies 0.25 V from its threshold.
    * - R2
      - Reset shorts the differential state only, so the CMFB capacitors keep a rail charge and the output common mode is wrong for 10 to 18 periods.
      - high
@@ -34,7 +34,7 @@ First review
      - With 1e6 raw bits only 2.5e5 leave the XOR-4, and the window is two standard deviations.
      - medium
      - 4e6 raw bits, so that 1e6 bits leave the XOR-4.
-     - Model bench and its tcltest case, pending with the model.
+     - The model bench streams until 1e6 post-processed bits are kept (a little over 4e6 raw bits) and prints kept_bits. tests/stats.test fails a stream four times short of its judgement.
    * - R5
      - The ladder cannot supply the DAC charge. The outer-branch slope falls to 1.87 to 1.90 at ss_2v7_125, and the thresholds of the other stage move with the last decision.
      - high
@@ -44,12 +44,12 @@ First review
      - chep_post could not see the analog reset or the range guard.
      - high
      - A fourth level shifter carries run, low in reset, sequence and guard.
-     - Startup and loop benches count a core run flag that differs from the analog one, or is high during rst, in bit_errors. The Icarus cases wait for chep_post (pending).
+     - Startup and loop benches count a core run flag that differs from the analog one, or is high during rst, in bit_errors. The Icarus bench of chep_post (logic bench) holds run low for ten words after rst_n, makes four guard events and four rst pulses of the model mid-stream with run falling mid-word, lets ack come early and up to 64 cycles late, and checks that no valid word holds a bit taken within 64 periods of a rise of run.
    * - R7
      - The model's rms error taken with the circuit's own decision hides breakpoint error.
      - medium
      - The model decides by itself with its noise off, breakpoints by bisection, check points 2 mV either side.
-     - Pending with the model.
+     - tests/model_check.test: a synthetic cloud whose breakpoint is 5 mV off gives 8.8 % of full scale on the check set with points 2 mV either side of each breakpoint (limit 1 %), and 2.6e-12 % on the random points alone. The model bench takes its rms figure the same way on the extracted stage.
    * - R8
      - The comparator offset budget was read as a pair coefficient.
      - high
@@ -111,7 +111,7 @@ The Verification and Layout sections of the plan were rewritten after the whole 
    * - D1
      - A circuit fault patched into spice/stage.spice never reaches the benches once the stage is drawn, because every bench then simulates the extraction of the layout.
      - high
-     - Each fault is planted where its bench simulates it. The comparator fault is a patch of the comparator schematic, which the comparator bench reads directly. The Cs fault is a patch of the layout script. The threshold-tap fault comes with the model.
+     - Each fault is planted where its bench simulates it. The comparator fault is a patch of the comparator schematic, which the comparator bench reads directly. The Cs fault is a patch of the layout script. The model fault is a patch of the ladder schematic, which the model bench reads directly (verification notes).
      - The faults check of both sign-off runs. Each fault was first run on a copy of the tree, with the figures listed in the verification notes.
    * - D2
      - CI does not close. The measured rates give 410 to 480 CPU-minutes, and two cores take far more than CI's 120 minutes.
@@ -132,7 +132,7 @@ The Verification and Layout sections of the plan were rewritten after the whole 
      - 4e6 raw bits do not leave 1e6 bits after the start sequence and the four-word discard.
      - medium
      - The stream runs until 1e6 post-processed bits have been kept.
-     - Pending with the model.
+     - tests/stats.test fails a stream of 999,968 bits judged at 1e6 bits. The model bench prints kept_bits, 1,000,000 at every corner.
 
 Circuit review of the landed loop
 ---------------------------------
