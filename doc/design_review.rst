@@ -117,7 +117,7 @@ The Verification and Layout sections of the plan were rewritten after the whole 
      - CI does not close. The measured rates give 410 to 480 CPU-minutes, and two cores take far more than CI's 120 minutes.
      - high
      - The startup bench makes one start a run, so that its twenty runs go side by side. The stage bench integrates trapezoidally, the comparator bench with gear, and the start and loop runs with gear at reltol 1e-3, trtol 10 and chgtol 1e-15, KLU and a 2 ns step limit, which resolves the logic edges whose runaway Newton iterations stopped earlier runs at random with a time step too small (design notes). The benches simulate an extraction of the drawn stage whose parallel fingers are merged into one device each. .ci/run starts every run of the whole design at once and raises the loop's priority, so that the longest run never waits for a core.
-     - CPU time per bench of sign-off run K in the verification notes, with run H and the loop run by itself (run J) beside it. The start and loop benches no longer simulate the core register's 70 transistors. Run K took 502 CPU-minutes of ngspice, 286.6 of them in the twenty start runs and 73.6 in the loop, and .ci/run took 79.6 minutes on eight cores, over the 60-minute limit, because the loop is one run; on a quiet machine it took 62.1 CPU-minutes (run L). D2 stays open.
+     - CPU time per bench of sign-off run K in the verification notes, with run H and the loop run by itself (run J) beside it. The start and loop benches no longer simulate the core register's 70 transistors. Run K took 502 CPU-minutes of ngspice, 286.6 of them in the twenty start runs and 73.6 in the loop, and .ci/run took 79.6 minutes on eight cores, over the 60-minute limit, because the loop is one run; on a quiet machine it took 62.1 CPU-minutes (run L). In sign-off run M, with the model, logic and flow benches and their faults added, .ci/run took 42.7 minutes on eight cores, within the 60-minute limit (G5).
    * - D3
      - The summing-node budget ignored coupling, which changes the capacitor ratio directly (about 0.004 of slope per fF to its own output).
      - high
@@ -166,3 +166,43 @@ Circuit review of the landed loop
      - high
      - As D2.
      - As D2.
+
+Review of the drawn stage
+-------------------------
+
+The drawn stage was reviewed by reading the netlists, decks, layout script and records of sign-off run K and by rerunning `make layout` and `make pex CORNER=ss_2v7_125`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - G1
+     - The range guard took stage B's precharged comparator outputs at its first rising phase edge after a release as two outer decisions, so start case 2 at ss_2v7_125 restarted through the guard in every run.
+     - medium
+     - The guard's sample passes through q1 of the start register, so it judges only decisions that both stages have latched since the release (design notes).
+     - The sequencer bench holds both stages' outputs at the precharge level through a release 0.05 ns before a falling edge of ph2: 0 errors, against 1 with the old guard (`signoff sim signoff/chep.toml sequencer --corner tt`). Start case 2 at ss_2v7_125 alone: guard_events 0 and 3.01 periods, against 1 and 4.01. Sign-off run M: guard_events 0 in start cases 1 to 4 and 1 in case 5 at all four corners, and 3.01 to 3.99 periods in all twenty start runs.
+   * - G2
+     - The supply current is 0.966 mA against 1.0 mA at tt, and the ladder carries about 200 uA of it, so an added DAC buffer has no room.
+     - medium
+     - Each block of chep draws vdda through its own estimated strap, and the loop bench prints the current in each strap and the level shifters' current from vddd. The datasheet gives the breakdown, with the OTA's and comparators' shares of a stage from their own benches.
+     - Loop bench at tt in sign-off run M: 0.965 mA in all, stage A 364.1 uA, stage B 364.1 uA, ladder 231.4 uA, sequencer 5.9 uA, the straps adding up to the total, and 0.15 uA of the level shifters from vddd. Inside each stage the OTA draws 286.5 uA (loopgain bench at tt, schematic) and each comparator 5.4 uA (comparator bench). 35 uA are left within the 1.0 mA.
+   * - G3
+     - Vref follows the rppd sheet resistance, because the bench current biases the ladder, so a user reading "Vref = 1.0 V" would expect a fixed reference.
+     - low
+     - The datasheet gives the range and says why the map does not move with it.
+     - Ladder bench at the four corners and the four crossings (`make datasheet` runs it): 0.938 to 1.156 V, 1.044 V at tt. The model bench measures 0.949 to 1.124 V at the four corners of sign-off run M.
+   * - G4
+     - The README's first command, `make loop`, took about an hour.
+     - low
+     - `make stream` is the first command: one stage at tt, its fit and the model stream through chep_post.
+     - `make stream N=1000000 CORNER=tt` on a fresh build: 336 s of wall time and 337 CPU-seconds, xor4_ones 0.49957.
+   * - G5
+     - Sign-off run K took 79.6 minutes on 8 cores against the project's 60, before the model, logic, flow and their faults were added.
+     - high
+     - Every new run starts at once beside the 200-period loop (`signoff run -j 100` in .ci/run), the model bench was kept to about 69 simulated periods a corner, and the faults aim at short benches. The sequencer's flip-flops were left as they are: the model bench's 5 to 6 CPU-minutes a corner and the faults after the loop were estimated to leave .ci/run within 100 minutes, and a smaller sequencer would need every start run again.
+     - Sign-off run M: .ci/run took 42.7 minutes on eight cores, within the 100 minutes that CI allows and the project's 60-minute limit, and over its 30-minute aim (signoff/pending). The whole design's spec check took 34.6 minutes, set by the loop (2,034 CPU-seconds), and its faults check 7.7 minutes. The runs took about 290 CPU-minutes in all (verification notes). The same loop took 73.6 CPU-minutes in run K with about the same number of Newton iterations, so the host ran about twice as fast in run M; the figures of the two runs are not comparable one for one.

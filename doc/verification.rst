@@ -1,7 +1,7 @@
 Verification
 ============
 
-Every locked row of the specification has its bench in signoff/chep.toml, and `signoff run signoff/chep.toml` runs them at the four corners of the lock (tt, ss_2v7_125, ss_2v7_m40, ff_3v6_m40), with fixed-seed mismatch samples where a row asks for them. Every bench that instantiates the stage (stage, startup and loop) simulates the drawn stage, extracted from its layout with capacitance only. The other blocks are transistors on sg13_hv devices from their schematics, with the kit's rppd and cap_cmim, junction areas from the kit's subcircuits and the estimated wire loads between the blocks in spice/chep.spice. The comparator and loopgain benches simulate the leaf schematics.
+Every locked row of the specification has its bench in signoff/chep.toml, and `signoff run signoff/chep.toml` runs them at the four corners of the lock (tt, ss_2v7_125, ss_2v7_m40, ff_3v6_m40), with fixed-seed mismatch samples where a row asks for them. Every bench that instantiates the stage (stage, startup, loop and model) simulates the drawn stage, extracted from its layout with capacitance only. The other blocks are transistors on sg13_hv devices from their schematics, with the kit's rppd and cap_cmim, junction areas from the kit's subcircuits and the estimated wire loads between the blocks in spice/chep.spice. The comparator and loopgain benches simulate the leaf schematics.
 
 The stage is drawn (layout/stage.tcl), and signoff/stage.toml signs the drawn stage off on its own: DRC in the kit's KLayout deck, LVS with Magic and netgen against spice/stage.spice, and the row stage_slope_extracted on the extracted netlist at the four corners. Both configurations simulate the same extraction, build/layout/stage_extracted.spice, which `make layout-gds` writes with Magic (layout/extract.tcl). It merges the parallel fingers of each device into one device with a multiplier and marks every transistor as drawn (pre_layout=0), so that the models leave out the overlap and fringe capacitance that the extraction already holds. signoff checks that it matches the schematic and holds Magic's capacitance.
 
@@ -28,11 +28,26 @@ Benches
      - periods, decisions, peak_state, bit_errors, free_run_periods, cm_error_mv, guard_events, guard_recovery_periods (case 5) and the tap differentials below
    * - loop
      - The whole loop for 200 periods after rst is released at 405 ns at the typical corner, core bits read and integration as in the start-up bench.
-     - idd_ma, raw_ones, raw_bits, tap_dev_latch_mv, tap_dev_dac_mv, the start-up figures of this run and the tap differentials below
+     - idd_ma, raw_ones, raw_bits, tap_dev_latch_mv, tap_dev_dac_mv, the start-up figures of this run and the tap differentials below, and the supply current of each block: idd_stage_a_ua, idd_stage_b_ua, idd_ladder_ua and idd_sequencer_ua from the current in each block's vdda strap in spice/chep.spice, their sum idd_blocks_ma, and iddd_level_shifters_ua from vddd
+   * - model
+     - A command (scripts/model_bench.tcl) at every corner. It simulates stage A of the drawn stage, extracted, with the real ladder and bias and loaded by a copy of stage B, as the stage bench does, through the header and netlist that signoff gives it, in two transients with KLU, reltol 3e-4 and a 2 ns step limit. The first feeds 9 cloud levels and 6 seeded random check inputs in a seeded scrambled order, then a coarse staircase of 12 levels 1 mV apart (-2 to +9 mV around each tap difference), both thresholds alternating. The second feeds a fine staircase of 9 levels 0.1 mV apart inside each coarse bracket and the check inputs 2 mV either side of each breakpoint, placed from the coarse bracket, which is 1 mV wide. Each trip point is the middle of its finest bracket, and the bench fails if that is wider than 0.15 mV or the decisions are not monotonic. benches/comparator_noise.sp (sparse solver) estimates each comparator's input-referred noise. scripts/fit.tcl fits each branch by least squares (tcllib's linear model) on the cloud and staircase points, scripts/model_check.tcl runs the model's own map with its noise off on the check set, which the fit never reads, and scripts/stream.tcl runs the model through chep_post with a fixed seed until 1e6 post-processed bits are kept. About 69 simulated periods.
+     - rms_pct_fs, xor4_ones, raw_ones, kept_bits, xor4_spaced, xor4_consecutive, trip_lo_v, trip_hi_v, vref_v, slope_lo, slope_mid, slope_hi, comparator_noise_uv (an estimate), and the CPU time of each part
+   * - logic
+     - A command (scripts/logic_bench.tcl) with no corner: a self-checking Icarus testbench (benches/logic_tb.sv) of chep_post around the model with the nominal parameters of tests/cases/model_nominal.params and a fixed seed. It builds its own reference words bit by bit from the raw stream on the model's pins and compares every word. run is held low for ten words after rst_n, the model makes four guard events (a forced state beyond the range) and four rst pulses mid-stream, rst_n is pulsed four times, and ack comes in the same cycle as valid, held high, or up to 64 cycles late, so that words are overwritten. Every published word is also checked against the times at which run changed, so that no valid word holds a bit taken within 64 periods of a rise of run. After each reset an unknown output bit counts as a failure.
+     - failures, unknown_outputs, checked_bits
+   * - flow
+     - A command (scripts/flow.tcl) with no corner: chep_post through the stock OpenROAD flow of the kit's platform (flow/config.mk, flow/chep_post.sdc), repaired at the slow and fast corners, then timed by OpenSTA on the final database and parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% early and late derate. The flow's own `make lvs` is not run, because it fails as installed.
+     - setup_slack_ns, hold_slack_ns (worst of both corners), route_violations
 
 The tap differentials are read 1 ns before every falling edge of ph1 and ph2 after the loop has closed, which is the latch instant of one stage and the end of the other stage's amplify phase. tap_ratio is the mean of (thp - thm) / (dacp - dacm), ideally 0.25, and tap_ratio_spread_ppm its standard deviation. th_diff_shift_mv and dac_diff_shift_mv are the mean of each difference less its level at the release of rst, and th_diff_spread_mv and dac_diff_spread_mv its standard deviation from decision to decision. Common-mode movements of the taps are left out, because only the differences move the map.
 
-Start case 2 at ss_2v7_125 is the one start run in which the range guard fires without being driven to it: in sign-off runs H and K, in the clean-clone run of an earlier commit, and in a single run of this tree (`signoff sim`, guard_events 1). In the single run rst fell at 495.5 ns, 1.5 ns before a falling edge of ph2, the stage reset rst_s fell at 498.6 ns and rose again at 505.1 ns: the guard fired 6.5 ns after the stage reset was released, before the start sequence had taken a decision, and the sequencer parked both stages and started again at 623.6 ns. ph1 rose at 503 ns, where stage B's comparator outputs still stood at 2.70 V, the level that rst precharges them to, and fell only between 504 and 505 ns; the guard, which takes the decisions on the rising phase edges, most likely read that precharged level as two outer decisions. The guard's read of the first edge after a reset is a design note to be resolved; the run meets every row. All three decisions of both stages followed 4.01 periods after the release of rst (guard_recovery_periods 3.94), within the startup row's 20 periods, and every other row of the run was met.
+Up to sign-off run K, start case 2 at ss_2v7_125 was the one start run in which the range guard fired without being driven to it: rst fell 1.5 ns before a falling edge of ph2, and the guard read stage B's comparator outputs, still at the level that rst precharges them to, as two outer decisions at the next rise of ph1. The guard now judges only decisions that both stages have latched since the release (design notes). The sequencer bench holds both stages' outputs at their precharge level through a release 0.05 ns before a falling edge of ph2 and counts 0 errors, against 1 with the old guard (`signoff sim signoff/chep.toml sequencer --corner tt`, 46 s). In sign-off run M the guard fired in start case 5 once at every corner (guard_recovery_periods 3.94 to 4.43) and in no other start run or the loop.
+
+The comparator noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. benches/comparator_noise.sp holds the comparator schematic at the operating point of its preamplification phase and adds two parts: the noise sampled onto its hold capacitors, in which the ladder's rppd resistors appear (106 uV of 572 uV at tt), and the noise of the preamplification phase integrated over its bandwidth (718 uV at tt, a phase of 0.61 ns, which ends when the mean of the middle nodes has fallen 0.6 V). The model takes the sum as the width of its decision thresholds. Its state noise is the kT/C noise of Cs carried through the stage gain, also an estimate (260 uV at tt).
+
+Inside the extracted stage both trip points lie 2 to 6 mV above the tap difference of the unloaded ladder, the upper one highest (+6.0 mV at ss_2v7_125), while the comparator bench, which drives the comparators alone, finds them within 0.65 mV of Vref/4. The offset has the same sign for both comparators, so it is most likely an input-referred offset of the stage from kickback or switch injection. At ss_2v7_125 the upper trip point also moves by 1 to 2 mV with the previous decision, and inputs 2 mV past it leave up to 9 mV of residue error, most likely a late decision that shortens the DAC settling. That sets the model's largest error, 0.24% of full scale at that corner, where the row allows 1%. The fit takes the trip points as they are in the stage.
+
+tests/start_sweep.test runs the start sequence of the model over the spreads of review R1 (432 cases, below 4 s of CPU), and `make test` runs it with the other suites.
 
 The benches stage_logic, sequencer, logic_cells, level_shifter and ladder check single blocks while they are designed. They have no locked row, so `signoff run` does not run them. `make crossings` runs them with the comparator, loopgain and stage benches at the crossings of the ranges (see below).
 
@@ -51,7 +66,15 @@ Planted faults
    * - comparator_input_width
      - The comparator's four input devices drawn 1.2 um wide instead of 12 um (tests/faults/comparator_input_width.patch).
      - Row comparator_offset_high, 50 mismatch samples at tt.
-     - Offset sigma 13.7 mV (high) and 11.0 mV (low) against the 8 mV limit, bench finished in every sample. 29 CPU-minutes for the 50 samples on a shared machine. Caught again in sign-off run D (faults check, 249 s). In sign-off run E, with trapezoidal integration, 2 of its 50 samples stopped with a time step too small, the row gave no value and the faults check failed. With gear integration, as the bench now has it, all 50 samples ran on a copy and gave 14.69 and 14.71 mV (2,137 CPU-seconds).
+     - Offset sigma 13.7 mV (high) and 11.0 mV (low) against the 8 mV limit, bench finished in every sample. 29 CPU-minutes for the 50 samples on a shared machine. Caught again in sign-off run D (faults check, 249 s). In sign-off run E, with trapezoidal integration, 2 of its 50 samples stopped with a time step too small, the row gave no value and the faults check failed. With gear integration, as the bench now has it, all 50 samples ran on a copy and gave 14.69 and 14.71 mV (2,137 CPU-seconds). Caught in sign-off run M with 14.69 mV (10.6 CPU-minutes on the faster host of run M).
+   * - threshold_tap
+     - Both DAC tap labels of the ladder schematic placed one segment in, on the nodes of tap7 and tap1, so that dacp - dacm spans six segments and the threshold taps sit at Vref/6 about VCM instead of Vref/8 (tests/faults/threshold_tap.patch). The comparators trip near a third of Vref instead of a quarter.
+     - Row xor4_ones, model bench at every corner.
+     - On a copy of the tree with the patch and `make netlists`: xor4_ones 0.48932 (tt), 0.48920 (ss_2v7_125), 0.48976 (ss_2v7_m40) and 0.49036 (ff_3v6_m40) against 0.498 to 0.502, raw_ones 0.306 to 0.312, the bench finished at every corner with 1e6 kept bits and rms_pct_fs 0.0095 to 0.183, 300 to 331 CPU-seconds a corner (`signoff sim signoff/chep.toml model`). Caught in sign-off run M with 0.48868 to 0.49019 at the four corners.
+   * - xor_spacing
+     - chep_post's accumulator indexed without its spacing: raw bit k into accumulator bit k div 4 instead of k mod 8, which is the consecutive XOR-4 (tests/faults/xor_spacing.patch).
+     - Row logic_failures, logic bench.
+     - On a copy of the tree: 15,316 failures of 123,472 checked bits, no unknown output, the bench finished (10 CPU-seconds). Caught in sign-off run M with 15,316 failures. Six more slips of chep_post tried on copies also failed the bench: raw_a and raw_b swapped, three words discarded instead of four, run through one flip-flop fewer, ack ignored, valid not cleared when run falls, and valid without a reset (unknown_outputs 10).
    * - cs_unit
      - One Cs unit of the positive side left out of the drawn array (tests/faults/cs_unit.patch).
      - LVS of signoff/stage.toml.
@@ -59,46 +82,68 @@ Planted faults
 
 The comparator fault reruns the comparator's 50 mismatch samples, about 26 CPU-minutes. Three OTA and switch slips were tried on copies of the tree for a fault that the loopgain bench, four runs of about 15 s, would catch instead: the PMOS cascodes drawn 5 um long instead of 0.5 um (pm_dm_deg 72.5 at tt, 66.9 at ff_3v6_m40 and 79.8 at ss_2v7_125), the feedback switches drawn 0.8 and 1.6 um wide instead of 8 and 16 um (80.2 deg at tt, 80.6 at ff_3v6_m40), and the NMOS cascodes drawn 10 um long instead of 1 um (pm_cm_deg 73.8 at tt, 73.1 at ff_3v6_m40). None left its window, because the load-compensated single-stage OTA keeps 88 deg of phase margin or more, so the circuit fault stays on the comparator bench.
 
-The threshold-tap fault waits for the model, and the XOR-4 spacing fault for chep_post (signoff/pending). The range guard is covered by start case 5 at every corner, which is too long a run to repeat for a fault.
+The model fault was first tried as a slip of the threshold taps themselves, and none of those served. Each threshold tap lies one ladder segment (Vref/8) from its neighbours, so a label one segment off moves the thresholds by far more than the 20 mV that the XOR-4 tolerates: the threshold pair on (startp, thm) made the comparators trip near 0.39 Vref inside the stage, past the 0.34 Vref at which two equal outer decisions in a row become possible, so the model's range guard fired at every step, no bit was kept and the bench failed, which is no catch. Swapping the start and threshold labels puts the thresholds at 3/8 Vref, past the same limit. A single DAC label one segment in leaves the thresholds at Vref/3.5 and the XOR-4 fraction near 0.4988, inside its window. The planted slip therefore moves both DAC labels one segment in, which sets the ratio of threshold to DAC step wrong in the same way as a threshold tap that is a third of Vref from VCM, the one window (about 0.30 to 0.335 of Vref) in which the loop still runs and the XOR-4 fraction moves.
+
+The range guard is covered by start case 5 at every corner, which is too long a run to repeat for a fault.
 
 CPU time
 --------
 
-Sign-off run K is `bash .ci/run` with an empty HOME on a clean clone of the commit "Read the core bits across their capture edges instead of simulating the core register", with the locked files beside it, on the eight cores of the development machine. signoff starts the runs of a configuration in the order of the specification's rows, which would put the 200-period loop last, so .ci/run starts every run of signoff/chep.toml at once (`-j 100`) and raises the loop's priority so that it keeps a core of its own, while signoff/stage.toml runs beside it two runs at a time. The CPU time of every ngspice run was read from its process every 10 s, so a run's figure can be short by up to 10 s. .ci/run passed: SIGNOFF OPEN for signoff/chep.toml (every failing row is on the pending list) and SIGNOFF PASS for signoff/stage.toml, in 79.6 minutes from the start of .ci/run to its end, of which the sign-off took 79 minutes by the script's own count. DRC, LVS, extraction and the drawing are not in the table. The earlier figures beside them come from sign-off run H, the same script on a clean clone of the commit "Capture the loop bench's core bits with ideal flip-flops, and record why the transients stopped", stopped after 95 minutes because its loop ran with XSPICE flip-flops (design notes), and from run J, the loop of the commit "Keep the kit's flip-flops in the loop bench: XSPICE devices force trtol to 1" by itself on a clean clone with the machine otherwise idle (`signoff sim signoff/chep.toml loop --corner tt`). Run L is that command on the commit of run K in the working tree, while at most four single-threaded diagnostic runs shared the machine; its loop took another path through the chaotic orbit (0.965 mA, raw_ones 0.4825 of 400 bits, every row met).
+Sign-off run M is `bash .ci/run` with an empty HOME on a clean clone of the commit "Note the range guard's read of precharged outputs and the tests that now cover R1, R4, R6, R7 and D5", with the locked files beside it, on the eight cores of the development machine. .ci/run starts every run of signoff/chep.toml at once (`-j 100`), so the model, logic and flow runs start beside the 200-period loop, and raises the loop's priority so that it keeps a core of its own, while signoff/stage.toml runs beside it two runs at a time. The CPU time of every process of the runs was read from /proc every 10 s, so a run's figure can be short by up to 10 s, and a process of under 10 s can be missed. .ci/run passed, with SIGNOFF PASS for both configurations, in 42.7 minutes (2,559 s) from its start to its end. The whole design's spec check took 2,074 s, in which the loop ran from the start to the end (2,034 CPU-seconds), and its faults check 462 s after it. The drawn stage's sign-off ran beside them (DRC 212 s, LVS 32 s, extraction 28 s, its rows 1,130 s and its fault 82 s).
+
+The same loop took 427,992 Newton iterations in run M and 428,530 in run K, but 2,034 CPU-seconds against 4,416, and every start run took about half its run K figure too, so the host ran about twice as fast in run M. Times of different runs are therefore comparable only as counts of iterations; the budgets of the plan were measured on the slower host.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in a sign-off
-     - CPU time of one run
-     - CPU time in a sign-off
+     - CPU time of one run, run M
+     - CPU time in a sign-off, run M (run K)
    * - stage (signoff/chep.toml)
      - 4 corners and 20 mismatch samples at tt, extracted stage
-     - 165 to 204 s (run K; 155 to 194 s in run H)
-     - 74.9 minutes (run K; 71 in run H)
+     - 74 to 91 s
+     - 33.3 minutes (74.9)
    * - comparator
-     - 50 mismatch samples at tt, and 50 more for the planted fault
-     - 34 to 38 s for the samples and 25 to 30 s for the fault, gear integration (run K)
-     - 30.0 minutes for the samples, 22.8 for the fault (run K)
+     - 50 mismatch samples at tt
+     - 13 to 14 s
+     - 11.4 minutes (30.0)
    * - loopgain
      - 4 corners
-     - 14 to 26 s (run K)
-     - 1.4 minutes
+     - 5 to 10 s
+     - 0.5 minutes (1.4)
    * - startup
      - 5 start cases at 4 corners, extracted stage
-     - 718 to 1,147 s (12.0 to 19.1 minutes, run K), the longest for case 5 at ff_3v6_m40; 767 to 1,257 s in run H with the core register's flip-flops
-     - 286.6 minutes (run K; 309 in run H)
+     - 353 to 546 s, the longest for case 5 at ff_3v6_m40
+     - 140.5 minutes (286.6)
    * - loop
      - tt, extracted stage
-     - 73.6 minutes beside the other runs (run K: 25.7 us, 428,530 Newton iterations, 126,672 time points); 62.1 minutes with at most four short runs beside it (run L: 428,287 iterations); 69.0 minutes by itself with the core register's flip-flops (run J: 450,585 iterations, 130,757 time points)
-     - 73.6 minutes
+     - 2,034 s (427,992 Newton iterations, 126,527 time points)
+     - 33.9 minutes (73.6)
+   * - model
+     - 4 corners, extracted stage, new in run M
+     - 380 to 456 s by the bench's own count: noise 2 to 4 s, first transient 193 to 246 s, second 122 to 146 s, stream of 1e6 kept bits 61 to 63 s, fit and model check under 0.1 s
+     - 27.0 minutes
+   * - logic
+     - once, new in run M
+     - 9 s
+     - 0.2 minutes
+   * - flow
+     - once, new in run M
+     - about 96 s of OpenROAD and Yosys processes that the sampling caught (152 s user and 21 s system in a single run of `signoff sim signoff/chep.toml flow`)
+     - 1.6 minutes
    * - stage (signoff/stage.toml)
-     - DRC, LVS, extraction, 4 corners on the extracted stage, and the planted fault
-     - 167 to 215 s a corner (run K); DRC 549 s beside the other runs, LVS 64 s, extraction 58 s, and 146 s for the planted fault's drawing and LVS
-     - 12.7 minutes of ngspice, and the DRC
+     - 4 corners on the extracted stage
+     - 75 to 94 s
+     - 5.6 minutes (12.7)
+   * - faults of signoff/chep.toml
+     - comparator_input_width (50 comparator runs), threshold_tap (4 model runs), xor_spacing (1 logic run)
+     - 10 to 15 s, 290 to 367 s with the stream, 9 s
+     - 10.6, 21.8 and 0.2 minutes
 
-The ngspice runs of both configurations and both faults took 502 CPU-minutes in run K, without DRC, LVS and extraction. The start runs had all ended about 66 minutes after .ci/run began, and the loop ran on alone to about 76 minutes; the comparator fault then took 190 s. The loop is one run that nothing can split, so it sets the wall time: 79.6 minutes on eight cores, over the project's limit of 60 minutes and its aim of 30. Without the core register the loop took 5% fewer Newton iterations than run J's with it (428,530 against 450,585, over another path through the chaotic orbit), but beside the start runs each iteration costs more than on a quiet machine: the same loop took 62.1 CPU-minutes in run L and 73.6 in run K. With the build before it and the faults check after it, even run L's 62 minutes would put .ci/run above the 60-minute limit. A machine with two cores would need about 251 minutes for the ngspice runs alone, beyond CI's 120. Each run's time goes into the PSP devices: every start or loop run evaluates about 780 of them (256 in each stage and 242 in the sequencer, of which 176 are in its eight flip-flops) at every Newton iteration, each with seven internal nodes, whether its nodes move or not. What would bring the loop down: fewer devices in the sequencer, whose flip-flops only act during a start (not tried yet), and a looser integration setting. The settings that cost less (time-step table below) left more time points at which Newton started outside the rails, where the earlier runs had stopped, most of them at the level shifters' outputs; with the core wiring that the level shifters were sized for on those outputs, gear at trtol 15 took 19% fewer iterations than the kept setting and left 9 such time points in 8 us, all in the sequencer. Even 19% fewer would leave the loop near 60 minutes beside the other runs.
+The runs of both configurations and their faults took about 290 CPU-minutes in run M, without DRC, LVS and extraction, against 502 in run K before the model, logic and flow were added. On eight cores the loop, one run that nothing can split, still sets the spec check's wall time, and the faults check follows it, so .ci/run ended at 42.7 minutes, within the project's 60-minute limit and over its 30-minute aim (signoff/pending). A machine with two cores would need about 145 minutes for these runs at the speed of run M, beyond CI's 120. The sequencer's flip-flops, 176 of the about 780 PSP devices that every start and loop iteration evaluates, were left as they are: before run M the model bench's 5 to 6 CPU-minutes a corner and the faults after the loop were estimated to leave .ci/run at about 90 minutes on the host of run K, within the 100 that CI allows, and a smaller sequencer would need all twenty start runs again.
+
+The record of run K, on the slower host, follows for comparison. Its CPU time of every ngspice run was read the same way. .ci/run passed with SIGNOFF OPEN for signoff/chep.toml (the parts not built then were pending) and SIGNOFF PASS for signoff/stage.toml in 79.6 minutes. The 200-period loop took 73.6 CPU-minutes beside the other runs, 62.1 on a quiet machine (run L, `signoff sim signoff/chep.toml loop --corner tt` on the same commit), and 69.0 by itself with the core register's flip-flops (run J). Each start or loop run evaluates about 780 PSP devices at every Newton iteration, each with seven internal nodes, whether its nodes move or not, so the CPU time follows the iterations. The settings that cost less (time-step table below) left more time points at which Newton started outside the rails, where earlier runs had stopped, most of them at the level shifters' outputs; with the core wiring that the level shifters were sized for on those outputs, gear at trtol 15 took 19% fewer iterations than the kept setting and left 9 such time points in 8 us, all in the sequencer. That lever is not taken.
 
 Time spent per run
 ~~~~~~~~~~~~~~~~~~

@@ -99,6 +99,27 @@ proc source_of {row} {
     fail "no source known for row $row"
 }
 
+# Name each row by the limits files, whose about text heads the sign-off table
+set names {}
+foreach limits [glob signoff/*.limits.toml] {
+    set name {}
+    foreach line [split [slurp $limits] \n] {
+        if {[regexp {^name = "([^"]+)"} $line -> name]} {
+            continue
+        }
+        if {$name ne "" && [regexp {^about = "([^"]+)"} $line -> about]} {
+            dict set names $about $name
+            set name {}
+        }
+    }
+}
+proc row_name {about} {
+    if {![dict exists $::names $about]} {
+        fail "no row of the limits files reads: $about"
+    }
+    return [dict get $::names $about]
+}
+
 # Gather the results
 puts "datasheet: reading $chep_dir and $stage_dir"
 set rows [table_rows $chep_dir/spec/table.md]
@@ -139,7 +160,7 @@ set idd_comparators [expr {[tcl::mathop::+ {*}$comparator_supply] / [llength $co
 # Vref and the model's figures at each corner
 set vrefs {}
 set noise {}
-foreach log [lsort [glob -nocomplain $chep_dir/spec/model/*/run.log]] {
+foreach log [lsort [glob -nocomplain $chep_dir/spec/model/*/command.log]] {
     set figures [run_figures $log]
     lappend vrefs [figure $figures vref_v $log]
     lappend noise [figure $figures comparator_noise_uv $log]
@@ -184,11 +205,13 @@ para ".. list-table::" "   :header-rows: 1" "" \
 para "chep_post has clk, rst_n, run, raw_a, raw_b and ack as inputs, and data\[7:0\] and valid as outputs. valid stays high until ack is asserted, and a new word overwrites an unread one."
 
 para "Results" "-------"
-para "Every figure comes from $run. The source column says whether it was simulated on the drawn and extracted stage inside the transistor loop, on a schematic, or by the real-number model, whose parameters are fitted to the extracted stage at the same corner. Offsets are untrimmed. Stretch rows gate nothing."
+para "Every figure comes from $run. The source column says whether it was simulated on the drawn and extracted stage inside the transistor loop, on a schematic, or by the real-number model, whose parameters are fitted to the extracted stage at the same corner. Offsets are untrimmed. Stretch rows gate nothing. The sign-off's own table words the transistor rows as met on the schematic, because the whole design is judged in a configuration of kind models; the drawn stage in them is its extraction all the same."
 set table [list ".. list-table::" "   :header-rows: 1" "" \
     "   * - Row" "     - Limit" "     - Result" "     - Worst at" "     - Source" "     - Status"]
-foreach name [lsort [dict keys $rows]] {
-    lassign [dict get $rows $name] row limit worst unit where least greatest status
+foreach name [dict keys $rows] {
+    lassign [dict get $rows $name] about limit worst unit where least greatest status
+    set row [row_name $about]
+    set status [string map {" on the schematic" ""} $status]
     set result [expr {$least eq $greatest ? "$least" : "$least to $greatest"}]
     if {$unit ne "" && $unit ne "-"} {
         append result " $unit"
@@ -204,7 +227,7 @@ foreach {label value} $blocks {
     lappend table "   * - $label" "     - [format %.1f $value]" "     - loop bench"
 }
 lappend table "   * - OTA of one stage, inside the stage's share" "     - [format %.1f $idd_ota]" "     - loopgain bench, operating point, schematic"
-lappend table "   * - two comparators of one stage, inside the stage's share" "     - [format %.1f $idd_comparators]" "     - comparator bench, mean over its runs, schematic"
+lappend table "   * - one comparator, two in each stage" "     - [format %.1f $idd_comparators]" "     - comparator bench, mean over its 50 runs, schematic"
 lappend table "   * - four level shifters, from vddd" "     - [format %.2f $iddd]" "     - loop bench"
 para {*}$table
 para "Any analog block added later must be paid for inside the 1.0 mA of the specification."
@@ -213,13 +236,13 @@ para "Reference voltage" "-----------------"
 para "Vref is the difference of the ladder's DAC taps, the bench current times eight rppd segments. It is [span $vrefs %.3f] V at the four sign-off corners (model bench) and [span $ladder_vrefs %.3f] V over the corners and the crossings of the ranges (ladder bench), so it follows the rppd sheet resistance and is no fixed reference. The map does not move with it, because the thresholds, the start taps and the DAC steps all come from the same ladder, so every level scales with Vref, and every figure above is normalised to the Vref measured at its own corner."
 
 para "Comparator noise" "----------------"
-para "The input-referred noise of a comparator in its preamplification phase is estimated from a .noise analysis at its operating point, integrated over the bandwidth of that phase, because ngspice has no periodic noise analysis and its devices are silent in transient. The estimate is [span $noise %.0f] uV rms over the four corners. The model takes it as the width of its decision thresholds."
+para "The input-referred noise of a comparator is an estimate from .noise analyses of its schematic: the noise sampled onto its hold capacitors, in which the ladder's rppd resistors take part, and the noise of its preamplification phase integrated over the bandwidth of that phase. It is an estimate because ngspice has no periodic noise analysis and its devices are silent in transient. The estimate is [span $noise %.0f] uV rms over the four corners. The model takes it as the width of its decision thresholds."
 
 para "Curves" "------"
 foreach {image caption} {
     stage_cloud.png "Stage transfer at each corner: the extracted stage's points and the fitted branches."
     loop_stretch.png "A stretch of the transistor loop at the typical corner: both stage outputs, their decisions and the raw bits."
-    start_cases.png "The five start cases at the typical corner: stage A's output from the release of rst."
+    start_cases.png "The five start cases at the typical corner: stage A's output from the release of rst. rst holds the outputs at VCM before the release, whatever rail a case starts from, and case 5 is driven beyond the range after the start."
     stream_statistics.png "Statistics of the model stream at the typical corner: serial correlation of the raw and post-processed bits."
     stage_layout.png "The drawn stage."
 } {

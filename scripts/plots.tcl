@@ -95,7 +95,7 @@ foreach {case release} $releases {
 }
 gnuplot start_cases "
 set grid
-set xrange \[-1:40\]
+set xrange \[-3:12\]
 set yrange \[-3.2:3.2\]
 set xlabel 'periods after the release of rst'
 set ylabel 'stage A output / (Vref/2)'
