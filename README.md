@@ -67,7 +67,7 @@ The rows of signoff/chep.toml are simulated with the drawn stage, extracted from
 
 Sign-off run M is `bash .ci/run` with an empty HOME on a clean clone of the commit "Note the range guard's read of precharged outputs and the tests that now cover R1, R4, R6, R7 and D5", with the locked files beside it, on the eight cores of the development machine. Every start run, the 200-period loop, the four model runs, the logic bench and the flow ran through. The whole design's sign-off ended SIGNOFF PASS, with every binding row met at every corner and all three of its planted faults caught: the narrow comparator inputs (sigma 14.7 mV against 8 mV), the DAC taps one segment in (xor4_ones 0.4887 to 0.4902 against 0.498 to 0.502) and the XOR-4 without its spacing (15,316 failures). The drawn stage's sign-off ended SIGNOFF PASS too: DRC found nothing in the kit's KLayout deck, LVS matched 357 devices and 25 ports, stage_slope_extracted was met at every corner, and the planted Cs fault failed LVS. The range guard fired once in start case 5 at every corner and in no other start run. .ci/run took 42.7 minutes, within the project's 60-minute limit and over its 30-minute aim, and the ngspice, Icarus and flow runs took about 290 CPU-minutes (doc/verification.rst). Every figure of a run is written to build/signoff/chep/spec/table.md and build/signoff/stage/spec/table.md, and `make datasheet` turns them into doc/datasheet.rst.
 
-Rows that are not met, and the project's own limits that are missed, stand in [signoff/pending](signoff/pending) with their reason.
+Every binding row of the specification is met. The stretch row of the comparator offset is not, and signoff prints it as missed without gating on it. The project's own aims that are still missed (a 30-minute CI run, the output common-mode error after release, the DAC tap spread) stand in [signoff/pending](signoff/pending) with their figures.
 
 ## Getting started
 
