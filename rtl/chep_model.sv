@@ -165,6 +165,17 @@ module chep_model #(
         endcase
     endfunction
 
+    // Decide and amplify one sample, or stay parked until the sequence starts
+    task automatic sample(input real x, output int d, output real x_next);
+        if (!q[0]) begin
+            d = 0;
+            x_next = 0.0;
+        end else begin
+            d = decide(x + gaussian(threshold_noise_v));
+            x_next = clip(residue(d, x) + gaussian(state_noise_v));
+        end
+    endtask
+
     // Stage A's noiseless map, for the model check
     function automatic real map_a(input real x);
         if (!loaded)
@@ -216,15 +227,7 @@ module chep_model #(
         source = forced ? forced_x : x_b;
         forced = 1'b0;
         x = q[3] ? source : !q[0] ? 0.0 : !q[1] ? vref / 2 : !q[2] ? -vref / 2 : 0.0;
-
-        // Park until the sequence starts
-        if (!q[0]) begin
-            d_a = 0;
-            x_a = 0.0;
-        end else begin
-            d_a = decide(x + gaussian(threshold_noise_v));
-            x_a = clip(residue(d_a, x) + gaussian(state_noise_v));
-        end
+        sample(x, d_a, x_a);
         bit_a <= #2 rst || d_a != 0;
     end
 
@@ -233,15 +236,7 @@ module chep_model #(
         real x;
 
         x = run ? x_a : !qb1 ? 0.0 : !qb2 ? vref / 2 : -vref / 2;
-
-        // Park until the sequence starts
-        if (!q[0]) begin
-            d_b = 0;
-            x_b = 0.0;
-        end else begin
-            d_b = decide(x + gaussian(threshold_noise_v));
-            x_b = clip(residue(d_b, x) + gaussian(state_noise_v));
-        end
+        sample(x, d_b, x_b);
         bit_b <= #2 rst || d_b != 0;
     end
 
