@@ -22,6 +22,13 @@ proc need {path} {
     return $path
 }
 
+proc slurp {path} {
+    set channel [open [need $path]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Find the column of each vector in a wrdata file with its names on the first line
 proc columns {path} {
     set channel [open [need $path]]
@@ -105,7 +112,7 @@ plot [join $lines {, }]
 # Read a parameter file of the fit
 proc parameters {path} {
     set result {}
-    foreach line [split [read [set channel [open [need $path]]]][close $channel] \n] {
+    foreach line [split [slurp $path] \n] {
         if {[regexp {^([a-z_]+)\s+(\S+)$} $line -> name value]} {
             dict set result $name $value
         }
@@ -151,7 +158,7 @@ unset multiplot
 set log [need $spec/model/tt/stream.log]
 set data [file join $out stream_statistics.dat]
 set channel [open $data w]
-set text [read [set input [open $log]]][close $input]
+set text [slurp $log]
 for {set lag 1} {$lag <= 8} {incr lag} {
     if {![regexp -line "^raw_serial_lag_$lag = (\\S+)$" $text -> raw]
         || ![regexp -line "^kept_serial_lag_$lag = (\\S+)$" $text -> kept]} {
