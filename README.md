@@ -77,14 +77,14 @@ Two commands do all the set-up and checking on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make stream` | netlists every cell, draws and extracts the stage, simulates one stage at the typical corner, fits its map, and runs the model through chep_post until 1e6 post-processed bits are kept, then prints the statistics of the raw and the post-processed bits; 337 CPU-seconds (336 s) on a fresh build by itself |
+| `make stream` | netlists every cell, draws and extracts the stage, simulates one stage at the typical corner, fits its map, and runs the model through chep_post until 1e6 post-processed bits are kept, then prints the statistics of the raw and the post-processed bits; 337 CPU-seconds (336 s) in a single run on a fresh build |
 | `make test` | runs the tcltest suites of the fit, statistics, model check, start sweep, figure, logic and flow scripts, 167 tests in about 10 s |
 
 The five commands of an integrator:
 
 | command | what it does | time |
 |---|---|---|
-| `make stage CORNER=ss_2v7_125` | simulates one stage of the drawn and extracted layout with the real ladder and a loaded next stage, finds both trip points to 0.1 mV, writes the (x_k, x_k+1) cloud, the check set and the fitted slope, offset and breakpoint of each branch to build/stage/CORNER/ | 4.5 CPU-minutes by itself, 6 beside the other runs of sign-off run M |
+| `make stage CORNER=ss_2v7_125` | simulates one stage of the drawn and extracted layout with the real ladder and a loaded next stage, finds both trip points to 0.1 mV, writes the (x_k, x_k+1) cloud, the check set and the fitted slope, offset and breakpoint of each branch to build/stage/CORNER/ | 4.4 CPU-minutes in a single run at tt (`signoff sim signoff/chep.toml model`, less its stream), 5.9 beside the other runs of sign-off run M |
 | `make loop CORNER=ff_3v6_m40` | runs the whole loop on transistors for 200 clock periods from reset | 34 CPU-minutes in sign-off run M (427,992 Newton iterations) |
 | `make layout`, `make pex CORNER=NAME` | draws the stage core in Magic, runs DRC (the kit's KLayout deck) and LVS (Magic and netgen), and simulates the extracted stage, printing each summing node's capacitance and coupling | DRC 212 s, LVS 32 s and extraction 28 s in sign-off run M; the stage bench 75 to 94 CPU-seconds a corner |
 | `make stream N=1000000 CORNER=tt` | runs the model with that corner's fit through chep_post until N post-processed bits are kept and prints the statistics of both streams (runs `make stage` first when the corner has no fit) | 61 CPU-seconds for 1e6 kept bits after the fit (run M) |
