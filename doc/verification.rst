@@ -143,6 +143,8 @@ The same loop took 427,992 Newton iterations in run M and 428,530 in run K, but 
 
 The runs of both configurations and their faults took about 290 CPU-minutes in run M, without DRC, LVS and extraction, against 502 in run K before the model, logic and flow were added. On eight cores the loop, one run that nothing can split, still sets the spec check's wall time, and the faults check follows it, so .ci/run ended at 42.7 minutes, within the project's 60-minute limit and over its 30-minute aim (signoff/pending). A machine with two cores would need about 145 minutes for these runs at the speed of run M, beyond CI's 120. The sequencer's flip-flops, 176 of the about 780 PSP devices that every start and loop iteration evaluates, were left as they are: before run M the model bench's 5 to 6 CPU-minutes a corner and the faults after the loop were estimated to leave .ci/run at about 90 minutes on the host of run K, within the 100 that CI allows, and a smaller sequencer would need all twenty start runs again.
 
+Sign-off run N is the same script on a clean clone of the commit "Read files in the plot script through one plain helper", which follows run M with the model's two stages sharing one decide-and-amplify task and changes to documents and plot scripts only. .ci/run passed again with SIGNOFF PASS for both configurations, in 46.2 minutes (2,770 s; spec check 2,266 s, faults check 463 s), with every binding row met and every fault caught. Some figures moved from run M, although the transistor netlists are the same: free_run_peak_state 0.898 to 1.037, supply_current 0.96518 mA, loop_raw_ones 0.460, rms_pct_fs 0.017 to 0.243%, xor4_ones 0.49936 to 0.50016 and raw_ones 0.496 to 0.506. Its CPU time was not sampled. The figures quoted elsewhere in this project are those of run M.
+
 The record of run K, on the slower host, follows for comparison. Its CPU time of every ngspice run was read the same way. .ci/run passed with SIGNOFF OPEN for signoff/chep.toml (the parts not built then were pending) and SIGNOFF PASS for signoff/stage.toml in 79.6 minutes. The 200-period loop took 73.6 CPU-minutes beside the other runs, 62.1 on a quiet machine (run L, `signoff sim signoff/chep.toml loop --corner tt` on the same commit), and 69.0 by itself with the core register's flip-flops (run J). Each start or loop run evaluates about 780 PSP devices at every Newton iteration, each with seven internal nodes, whether its nodes move or not, so the CPU time follows the iterations. The settings that cost less (time-step table below) left more time points at which Newton started outside the rails, where earlier runs had stopped, most of them at the level shifters' outputs; with the core wiring that the level shifters were sized for on those outputs, gear at trtol 15 took 19% fewer iterations than the kept setting and left 9 such time points in 8 us, all in the sequencer. That lever is not taken.
 
 Time spent per run
